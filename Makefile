@@ -1,0 +1,28 @@
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/kadro.toml
+
+.PHONY: all osc test test-tools signoff pending clean
+
+all: osc
+
+# the oscillator at the typical corner, on the schematic
+osc:
+	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
+
+test: test-tools
+	$(PYTHON) -m pytest -q tests
+
+test-tools:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+include rtl/cosim.mk
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

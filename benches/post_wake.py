@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Usage: post_wake.py [--dir DIR] [--file wake.txt] [--pd v(pd)] [--osc v(osc)] [--clk v(clk)] [--ready v(ready)] [--logic-threshold V] [--osc-threshold V] [--settled-cycles 3]"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kadro import post
+from kadro.wake import wake_figures
+from kadro.wrdata import read_wrdata
+
+
+def measure(arguments):
+    table = read_wrdata(post.input_path(arguments.dir, arguments.file))
+    columns = [table.column(name) for name in (arguments.pd, arguments.osc, arguments.clk, arguments.ready)]
+    logic = post.half_supply(arguments.logic_threshold, "SIGNOFF_VCCD")
+    analog = post.half_supply(arguments.osc_threshold, "SIGNOFF_VDD")
+    figures = wake_figures(table.scale, *columns, logic, analog, arguments.settled_cycles)
+    return {"ready_us": figures.ready_us, "early_pulses": figures.early_pulses, "min_phase_pct": figures.min_phase_pct}
+
+
+if __name__ == "__main__":
+    parser = post.parser(__doc__)
+    parser.add_argument("--file", default="wake.txt")
+    parser.add_argument("--pd", default="v(pd)")
+    parser.add_argument("--osc", default="v(osc)")
+    parser.add_argument("--clk", default="v(clk)")
+    parser.add_argument("--ready", default="v(ready)")
+    parser.add_argument("--logic-threshold", type=float, help="volts for pd, clk and ready (default: $SIGNOFF_VCCD / 2)")
+    parser.add_argument("--osc-threshold", type=float, help="volts (default: $SIGNOFF_VDD / 2)")
+    parser.add_argument("--settled-cycles", type=int, default=3)
+    sys.exit(post.run("post_wake", measure, parser.parse_args()))

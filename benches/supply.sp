@@ -1,0 +1,32 @@
+* KADRO frequency at the two supply limits
+.include ../cells/kadro_core.spice
+.include ../cells/kadro_osc.spice
+
+* both supplies follow the analysis, so the enable and the load see the same rail
+vdda vdda 0 1.62
+vdig vdig 0 1.62
+
+ven en_b 0 pwl(0 1.62 1u 1.62 1.001u 0)
+xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
+
+xdut vdda 0 en osc ref_ok kadro_osc
+
+xload osc 0 0 vdig vdig osc_out sky130_fd_sc_hd__buf_1
+croute osc_out 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(osc) i(vdda)
+
+tran 20n 81u 0 20n
+wrdata low.txt v(osc) i(vdda)
+
+alter vdda dc=1.98
+alter vdig dc=1.98
+alter @ven[pwl] = [ 0 1.98 1u 1.98 1.001u 0 ]
+tran 20n 81u 0 20n
+wrdata high.txt v(osc) i(vdda)
+.endc

@@ -1,0 +1,34 @@
+* KADRO frequency at -40, 27 and 85 C
+.include ../cells/kadro_core.spice
+.include ../cells/kadro_osc.spice
+
+vdda vdda 0 {vdd}
+vdig vdig 0 {vccd}
+
+ven en_b 0 pwl(0 {vccd} 1u {vccd} 1.001u 0)
+xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
+
+xdut vdda 0 en osc ref_ok kadro_osc
+
+xload osc 0 0 vdig vdig osc_out sky130_fd_sc_hd__buf_1
+croute osc_out 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(osc) i(vdda)
+
+option temp=-40
+tran 20n 81u 0 20n
+wrdata cold.txt v(osc) i(vdda)
+
+option temp=27
+tran 20n 81u 0 20n
+wrdata room.txt v(osc) i(vdda)
+
+option temp=85
+tran 20n 81u 0 20n
+wrdata hot.txt v(osc) i(vdda)
+.endc

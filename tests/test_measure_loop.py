@@ -1,0 +1,69 @@
+import math
+
+import numpy as np
+import pytest
+
+from kadro import MeasureError, loop_figures
+from measure_waves import case, write_wrdata
+
+
+def two_poles(gain, first, second, frequency):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def expected(gain, first, second):
+    # unity crossing and phase margin of two real poles, solved by bisection
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_poles(gain, first, second, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    unity = math.sqrt(low * high)
+    return unity, 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+FREQUENCY = np.geomspace(0.1, 1e9, 401)
+
+
+@pytest.mark.parametrize("second", [1e6, 1e5, 3e4])
+def test_two_poles(second):
+    gain = two_poles(1000, 1e3, second, FREQUENCY)
+    unity, margin = expected(1000, 1e3, second)
+    figures = loop_figures(FREQUENCY, gain)
+    assert figures.unity_gain_mhz == pytest.approx(unity / 1e6, rel=0.01)
+    assert figures.phase_margin_deg == pytest.approx(margin, abs=0.5)
+    assert figures.dc_gain_db == pytest.approx(60, abs=0.01)
+
+
+def test_single_pole_is_ninety_degrees():
+    figures = loop_figures(FREQUENCY, two_poles(100, 1e3, 1e12, FREQUENCY))
+    assert figures.phase_margin_deg == pytest.approx(90.6, abs=0.2)
+    assert figures.unity_gain_mhz == pytest.approx(0.1, rel=0.01)
+
+
+def test_third_pole_past_unity_goes_unstable():
+    gain = two_poles(1000, 1e3, 3e4, FREQUENCY) / (1 + 1j * FREQUENCY / 5e4)
+    assert loop_figures(FREQUENCY, gain).phase_margin_deg < 0
+
+
+def test_swapped_sign_is_refused():
+    with pytest.raises(MeasureError, match="not negative"):
+        loop_figures(FREQUENCY, -two_poles(1000, 1e3, 1e6, FREQUENCY))
+
+
+def test_loop_without_gain_is_refused():
+    with pytest.raises(MeasureError, match="never has gain"):
+        loop_figures(FREQUENCY, two_poles(0.5, 1e3, 1e6, FREQUENCY))
+
+
+def test_gain_that_never_falls_is_refused():
+    with pytest.raises(MeasureError, match="never falls below one"):
+        loop_figures(FREQUENCY[:100], two_poles(1000, 1e3, 1e6, FREQUENCY[:100]))
+
+
+def test_unordered_frequencies_are_refused():
+    with pytest.raises(MeasureError, match="rising order"):
+        loop_figures(FREQUENCY[::-1], two_poles(1000, 1e3, 1e6, FREQUENCY[::-1]))
