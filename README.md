@@ -40,7 +40,8 @@ kadro_qual is synthesisable SystemVerilog.
 
 ## Results
 
-From `signoff run signoff/kadro.toml` on 2026-12-25, on the schematic: every
+From `signoff run signoff/kadro.toml` as `.ci/run` ran it on a clean clone on
+2026-12-25, on the schematic: every
 analog block is transistor-level SPICE with junction areas and estimated wire
 loads, and no layout is drawn or extracted yet. The wake rows run the
 qualifier's RTL through Verilator in ngspice's d_cosim. The verdict is SIGNOFF
@@ -68,8 +69,8 @@ The corners are those of the specification: tt is 1.8 V and 27 C; ss_cold is
 the slow process at 1.62 V and -40 C with high resistors and capacitors; ff_hot
 is the fast process at 1.98 V and 85 C with low resistors and capacitors. The
 supply bench runs 1.62 and 1.98 V at the process and temperature of each
-corner, and the temp bench runs -40, 27 and 85 C at tt. The whole sign-off run
-took 55 s of wall time on 8 cores.
+corner, and the temp bench runs -40, 27 and 85 C at tt. That CI run took 1 min
+15 s of wall time on 8 cores, tests and the cosimulation build included.
 
 ## Use
 
