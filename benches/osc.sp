@@ -19,6 +19,7 @@ croute osc_out 0 20f
 .control
 set num_threads=1
 save v(osc) i(vdda)
+echo stop_us = 81
 tran 20n 81u 0 20n
 set wr_singlescale
 set wr_vecnames

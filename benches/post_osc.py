@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Usage: post_osc.py [--dir DIR] [--file osc.txt] [--settle-us 10] [--threshold V] [--osc v(osc)] [--current i(vdda)]"""
+"""Usage: post_osc.py [--dir DIR] [--file osc.txt] [--log run.log] [--settle-us 10] [--threshold V] [--osc v(osc)] [--current i(vdda)]"""
 import sys
 from pathlib import Path
 
@@ -12,6 +12,7 @@ from kadro.wrdata import read_wrdata
 
 def measure(arguments):
     table = read_wrdata(post.input_path(arguments.dir, arguments.file))
+    table.check_reaches(post.stop_time(arguments.dir, arguments.log))
     threshold = post.half_supply(arguments.threshold, "SIGNOFF_VDD")
     figures = oscillator_figures(table.scale, table.column(arguments.osc), table.column(arguments.current),
                                  arguments.settle_us * 1e-6, threshold)
@@ -27,6 +28,7 @@ def measure(arguments):
 if __name__ == "__main__":
     parser = post.parser(__doc__)
     parser.add_argument("--file", default="osc.txt")
+    parser.add_argument("--log", default="run.log", help="the deck's output, which gives stop_us")
     parser.add_argument("--settle-us", type=float, default=10.0)
     parser.add_argument("--threshold", type=float, help="volts (default: $SIGNOFF_VDD / 2)")
     parser.add_argument("--osc", default="v(osc)")

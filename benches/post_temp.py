@@ -1,21 +1,27 @@
 #!/usr/bin/env python3
-"""Usage: post_temp.py [--dir DIR] [--cold cold.txt] [--reference room.txt] [--hot hot.txt] [--settle-us 10] [--threshold V] [--osc v(osc)]"""
+"""Usage: post_temp.py [--dir DIR] [--cold cold.txt] [--reference room.txt] [--hot hot.txt] [--log run.log] [--settle-us 10] [--threshold V] [--osc v(osc)]"""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kadro import post
+from kadro.errors import MeasureError
 from kadro.oscillator import settled_cycles, temperature_drift
 from kadro.wrdata import read_wrdata
 
 
 def measure(arguments):
     threshold = post.half_supply(arguments.threshold, "SIGNOFF_VDD")
+    stop = post.stop_time(arguments.dir, arguments.log)
     frequencies = {}
     for label in ("cold", "reference", "hot"):
         table = read_wrdata(post.input_path(arguments.dir, getattr(arguments, label)))
-        cycles = settled_cycles(table.scale, table.column(arguments.osc), arguments.settle_us * 1e-6, threshold)
+        table.check_reaches(stop)
+        try:
+            cycles = settled_cycles(table.scale, table.column(arguments.osc), arguments.settle_us * 1e-6, threshold)
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}: {error}") from None
         frequencies[label] = cycles.frequency_khz
     worst, drifts = temperature_drift(frequencies, "reference")
     return {
@@ -30,6 +36,7 @@ if __name__ == "__main__":
     parser.add_argument("--cold", default="cold.txt", help="run at -40 C")
     parser.add_argument("--reference", default="room.txt", help="run at 27 C")
     parser.add_argument("--hot", default="hot.txt", help="run at 85 C")
+    parser.add_argument("--log", default="run.log", help="the deck's output, which gives stop_us")
     parser.add_argument("--settle-us", type=float, default=10.0)
     parser.add_argument("--threshold", type=float, help="volts (default: $SIGNOFF_VDD / 2)")
     parser.add_argument("--osc", default="v(osc)")

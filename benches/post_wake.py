@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Usage: post_wake.py [--dir DIR] [--file wake.txt] [--pd v(pd)] [--osc v(osc)] [--clk v(clk)] [--ready v(ready)] [--logic-threshold V] [--osc-threshold V] [--settled-cycles 3]"""
+"""Usage: post_wake.py [--dir DIR] [--file wake.txt] [--log run.log] [--pd v(pd)] [--osc v(osc)] [--clk v(clk)] [--ready v(ready)] [--logic-threshold V] [--osc-threshold V] [--settled-cycles 3]"""
 import sys
 from pathlib import Path
 
@@ -12,16 +12,25 @@ from kadro.wrdata import read_wrdata
 
 def measure(arguments):
     table = read_wrdata(post.input_path(arguments.dir, arguments.file))
+    table.check_reaches(post.stop_time(arguments.dir, arguments.log))
     columns = [table.column(name) for name in (arguments.pd, arguments.osc, arguments.clk, arguments.ready)]
     logic = post.half_supply(arguments.logic_threshold, "SIGNOFF_VCCD")
     analog = post.half_supply(arguments.osc_threshold, "SIGNOFF_VDD")
     figures = wake_figures(table.scale, *columns, logic, analog, arguments.settled_cycles)
-    return {"ready_us": figures.ready_us, "early_pulses": figures.early_pulses, "min_phase_pct": figures.min_phase_pct}
+    return {
+        "ready_us": figures.ready_us,
+        "early_pulses": figures.early_pulses,
+        "min_phase_pct": figures.min_phase_pct,
+        "stray_pulses": figures.stray_pulses,
+        "ready_fall_late": figures.ready_fall_late,
+        "ready_drops": figures.ready_drops,
+    }
 
 
 if __name__ == "__main__":
     parser = post.parser(__doc__)
     parser.add_argument("--file", default="wake.txt")
+    parser.add_argument("--log", default="run.log", help="the deck's output, which gives stop_us")
     parser.add_argument("--pd", default="v(pd)")
     parser.add_argument("--osc", default="v(osc)")
     parser.add_argument("--clk", default="v(clk)")

@@ -20,6 +20,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(osc) i(vdda)
+echo stop_us = 81
 
 tran 20n 81u 0 20n
 wrdata low.txt v(osc) i(vdda)

@@ -34,6 +34,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(pd) v(osc) v(clk) v(ready) v(vccd) v(vdda)
+echo stop_us = 100
 
 * first pass: find the second clk pulse and the settled period
 tran 20n 100u 0 20n

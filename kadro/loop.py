@@ -27,15 +27,23 @@ def loop_figures(frequency, gain):
     if gain[0].real <= 0:
         raise MeasureError(f"the return ratio at {frequency[0]:g} Hz is {gain[0]:.4g}, so the feedback is not negative there")
 
-    # first fall through unity, interpolated on log scales
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0:
+    # every pass through unity, either way, interpolated on log scales; the worst one decides
+    below = magnitude < 1
+    if not below.any():
         raise MeasureError(f"the loop gain never falls below one up to {frequency[-1]:g} Hz")
-    high = below[0]
-    low = high - 1
-    share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
-    unity = frequency[low] * (frequency[high] / frequency[low]) ** share
+    if not below[-1]:
+        raise MeasureError(f"the loop gain is {magnitude[-1]:.4g} at {frequency[-1]:g} Hz, the top of the sweep, "
+                           "so a crossing may lie beyond it")
+    if (magnitude == 0).any():
+        raise MeasureError(f"the loop gain is zero at {frequency[np.argmin(magnitude)]:g} Hz, so it has no phase there")
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    crossing = phase[low] + share * (phase[high] - phase[low])
+    crossings = []
+    for low in np.flatnonzero(below[1:] != below[:-1]):
+        high = low + 1
+        share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+        unity = frequency[low] * (frequency[high] / frequency[low]) ** share
+        margin = 180 + phase[low] + share * (phase[high] - phase[low])
+        crossings.append((margin, unity))
+    margin, unity = min(crossings)
 
-    return LoopFigures(180 + crossing, unity / 1e6, 20 * math.log10(magnitude[0]))
+    return LoopFigures(margin, unity / 1e6, 20 * math.log10(magnitude[0]))

@@ -54,7 +54,19 @@ def settled_cycles(time, osc, settle, threshold, hysteresis=None, minimum=3):
 
     # one falling edge per cycle
     falling = edges.falling[np.searchsorted(edges.falling, rising[:-1], side="right")]
-    return Cycles(rising, falling)
+    cycles = Cycles(rising, falling)
+
+    # A running osc leaves its last level within a phase of the end of the record. Half a phase
+    # more than the longest settled one is allowed for drift; a longer hold is a stop.
+    end = float(time[-1])
+    if edges.falling[-1] > cycles.stop:
+        level, held, longest = "low", end - edges.falling[-1], np.max(rising[1:] - falling)
+    else:
+        level, held, longest = "high", end - cycles.stop, np.max(falling - rising[:-1])
+    if held > 1.5 * longest:
+        raise MeasureError(f"osc stays {level} for the last {held * 1e6:.4g} us of the record, against a longest "
+                           f"settled {level} phase of {longest * 1e6:.4g} us, so it has stopped")
+    return cycles
 
 
 def mean_current(time, current, start, stop):

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from kadro.errors import MeasureError
+from kadro.logfile import read_log_figures
 
 
 def parser(usage):
@@ -32,6 +33,13 @@ def half_supply(given, variable):
         return float(value) / 2
     except ValueError:
         raise MeasureError(f"{variable} holds {value!r}, not a voltage") from None
+
+
+def stop_time(folder, log):
+    stop = read_log_figures(input_path(folder, log), ["stop_us"])["stop_us"]
+    if stop <= 0:
+        raise MeasureError(f"{log} gives stop_us = {stop:g}, not a positive time")
+    return stop * 1e-6
 
 
 def run(program, measure, arguments):

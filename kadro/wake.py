@@ -14,6 +14,9 @@ class WakeFigures:
     min_high_pct: float
     min_low_pct: float | None
     settled_period_us: float
+    stray_pulses: int
+    ready_fall_late: int
+    ready_drops: int
 
 
 def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, settled=3):
@@ -24,6 +27,10 @@ def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, sett
     clk_edges = find_edges(time, clk, logic_threshold)
     ready_edges = find_edges(time, ready, logic_threshold)
 
+    # Count clk pulses at the bare threshold, without the band, so that a runt which crosses it
+    # counts. A pulse needs only to cross the threshold to reach a flop.
+    clk_pulses = find_edges(time, clk, logic_threshold, 0)
+
     # enable and ready
     if pd_edges.falling.size == 0:
         raise MeasureError("pd never falls, so the run has no enable")
@@ -33,22 +40,47 @@ def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, sett
     ready_rise = ready_edges.first_rising(enable)
     if ready_rise is None:
         raise MeasureError(f"ready never rises after pd falls at {enable * 1e6:.4g} us")
-    early = int(np.count_nonzero(clk_edges.rising < ready_rise))
 
-    # settled period before shut-down
+    # pulses before ready, a clk high from the start of the record among them
+    early = int(np.count_nonzero(clk_pulses.rising < ready_rise)) + int(bool(clk_pulses.initial_high))
+
+    # shut-down
     shutdown = pd_edges.first_rising(enable)
     if shutdown is None:
-        shutdown = end
+        raise MeasureError(f"pd never rises after it falls at {enable * 1e6:.4g} us, so the run has no shut-down")
+    if shutdown < ready_rise:
+        raise MeasureError(f"pd rises at {shutdown * 1e6:.4g} us, before ready rises at {ready_rise * 1e6:.4g} us")
+
+    # settled period before shut-down
     rising = osc_edges.rising[(osc_edges.rising > enable) & (osc_edges.rising < shutdown)]
     if rising.size < settled + 1:
         raise MeasureError(f"osc shows {max(rising.size - 1, 0)} whole cycles before shut-down, fewer than {settled}")
     period = (rising[-1] - rising[-1 - settled]) / settled
 
-    # a high phase ends at the falling edge of clk, or earlier where ready falls or the run ends, so
-    # that a runt cut by shut-down still counts; pulses after ready falls are not judged here
+    # Ready must fall on the second falling edge of osc after pd rises, at the latest. It follows
+    # that edge by a gate delay, so it is judged at the next rise of osc, or at the end of the
+    # record when osc has stopped.
+    falls = osc_edges.falling[osc_edges.falling > shutdown]
+    deadline = osc_edges.first_rising(falls[1]) if falls.size > 1 else None
+    if deadline is None:
+        deadline = end
+    late = int(bool(ready_edges.high_at(deadline)) or ready_edges.first_rising(deadline) is not None)
+    drops = int(np.count_nonzero((ready_edges.falling > ready_rise) & (ready_edges.falling < shutdown)))
+
+    # A pulse is stray where it starts while ready is low, after ready falls for shut-down or
+    # after the deadline. A clk that a good pulse leaves high to the end of the record is one more.
+    shut = ready_edges.first_falling(shutdown)
+    cutoff = deadline if shut is None else min(shut, deadline)
+    starts = clk_pulses.rising[clk_pulses.rising >= ready_rise]
+    stray = [start >= cutoff or not ready_edges.high_at(start) for start in starts]
+    held = bool(clk_pulses.high_at(end)) and bool(stray) and not stray[-1]
+    stray_count = int(sum(stray)) + int(held)
+
+    # a high phase ends at the falling edge of clk, or earlier where ready falls or the deadline
+    # passes, so that a pulse cut by shut-down counts as a runt
     window_end = ready_edges.first_falling(ready_rise)
-    if window_end is None:
-        window_end = end
+    if window_end is None or window_end > deadline:
+        window_end = deadline
     starts = clk_edges.rising[(clk_edges.rising >= ready_rise) & (clk_edges.rising < window_end)]
     if starts.size == 0:
         raise MeasureError(f"clk shows no pulse between ready rising at {ready_rise * 1e6:.4g} us and {window_end * 1e6:.4g} us")
@@ -65,4 +97,5 @@ def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, sett
     min_high = 100 * min(highs) / period
     min_low = 100 * min(lows) / period if lows else None
     shortest = min_high if min_low is None else min(min_high, min_low)
-    return WakeFigures((ready_rise - enable) * 1e6, early, shortest, min_high, min_low, period * 1e6)
+    return WakeFigures((ready_rise - enable) * 1e6, early, shortest, min_high, min_low, period * 1e6,
+                       stray_count, late, drops)

@@ -25,6 +25,12 @@ class Table:
                 return self.data[:, lowered.index(candidate)]
         raise MeasureError(f"{self.path}: no column {name}, only {' '.join(self.names)}")
 
+    def check_reaches(self, stop):
+        # the printed time carries seven digits
+        end = float(self.scale[-1])
+        if end < stop * (1 - 1e-6):
+            raise MeasureError(f"{self.path}: the record ends at {end * 1e6:.6g} us, short of the stop time {stop * 1e6:.6g} us")
+
 
 def _is_number(word):
     try:

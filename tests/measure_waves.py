@@ -11,6 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 RAMP = 10e-9
+VDD = 1.98
+VCCD = 1.62
 FIGURE = re.compile(r"^\s*\w+\s*=")
 
 
@@ -29,6 +31,17 @@ def logic(toggles, high, start_high=False):
         values += [values[-1], 0.0 if level else high]
         level = not level
     return np.array(times), np.array(values)
+
+
+def runt(start, width, peak):
+    times = [0.0, start, start + RAMP, start + RAMP + width, start + 2 * RAMP + width]
+    return np.array(times), np.array([0.0, 0.0, peak, peak, 0.0])
+
+
+def combine(*signals):
+    """The sum of piecewise-linear signals, on the union of their corners."""
+    times = np.unique(np.concatenate([times for times, _ in signals]))
+    return times, sum(np.interp(times, *signal) for signal in signals)
 
 
 def square(period, duty, start, stop, high):
@@ -55,8 +68,12 @@ def write_wrdata(path, names, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_post(script, folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_VCCD="1.8")
+def write_log(folder, stop):
+    Path(folder, "run.log").write_text(f"Circuit: * run at tt\n\nstop_us = {stop * 1e6:g}\n\nNo. of Data Rows : 4051\n")
+
+
+def run_post(script, folder, *arguments, vdd=VDD, vccd=VCCD):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_VCCD=str(vccd))
     return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=60)
 

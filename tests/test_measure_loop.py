@@ -28,6 +28,22 @@ def expected(gain, first, second):
 FREQUENCY = np.geomspace(0.1, 1e9, 401)
 
 
+def bends(points, frequency=FREQUENCY):
+    """A return ratio whose log magnitude and phase run straight on log frequency between (hertz, magnitude, degrees) points."""
+    hertz, magnitude, degrees = (np.array(column, dtype=float) for column in zip(*points))
+    along = np.log(frequency)
+    gain = np.exp(np.interp(along, np.log(hertz), np.log(magnitude)))
+    return gain * np.exp(1j * np.radians(np.interp(along, np.log(hertz), degrees)))
+
+
+# Unity falls at 0.9 MHz, rises at 6.39 MHz and falls again at 16.13 MHz, each inside a straight
+# stretch, so that the crossings and their phases are exact.
+LATER_WORSE = [(0.1, 1000, 0), (1e3, 1000, -5), (1e5, 10, -90), (0.3e6, 3, -100), (3e6, 0.3, -130), (5e6, 0.3, -200),
+               (8e6, 3, -220), (12e6, 3, -240), (30e6, 0.1, -270), (1e9, 1e-4, -300)]
+FIRST_WORSE = [(0.1, 1000, 0), (1e3, 1000, -5), (1e5, 10, -120), (0.3e6, 3, -150), (3e6, 0.3, -170), (5e6, 0.3, -100),
+               (8e6, 3, -80), (12e6, 3, -90), (30e6, 0.1, -120), (1e9, 1e-4, -170)]
+
+
 @pytest.mark.parametrize("second", [1e6, 1e5, 3e4])
 def test_two_poles(second):
     gain = two_poles(1000, 1e3, second, FREQUENCY)
@@ -67,3 +83,21 @@ def test_gain_that_never_falls_is_refused():
 def test_unordered_frequencies_are_refused():
     with pytest.raises(MeasureError, match="rising order"):
         loop_figures(FREQUENCY[::-1], two_poles(1000, 1e3, 1e6, FREQUENCY[::-1]))
+
+
+@pytest.mark.parametrize("points, margin, unity_mhz", [
+    (LATER_WORSE, -69.690, 16.1331),
+    (FIRST_WORSE, 20.458, 0.9),
+])
+def test_worst_of_several_crossings(points, margin, unity_mhz):
+    # margins 65.69, -30.46 and -69.69 deg in the first; 20.46, 90.46 and 80.31 deg in the second
+    figures = loop_figures(FREQUENCY, bends(points))
+    assert figures.phase_margin_deg == pytest.approx(margin, abs=1e-3)
+    assert figures.unity_gain_mhz == pytest.approx(unity_mhz, rel=1e-4)
+    assert figures.dc_gain_db == pytest.approx(60, abs=1e-6)
+
+
+def test_gain_above_one_at_the_top_is_refused():
+    frequency = FREQUENCY[FREQUENCY < 7e6]
+    with pytest.raises(MeasureError, match="top of the sweep"):
+        loop_figures(frequency, bends(LATER_WORSE, frequency))

@@ -2,103 +2,232 @@ import numpy as np
 import pytest
 
 from kadro import MeasureError, wake_figures
-from measure_waves import assert_refused, case, figures, logic, run_post, sample, write_wrdata
+from measure_waves import (VCCD, VDD, assert_refused, case, combine, figures, logic, run_post, runt, sample,
+                           write_log, write_wrdata)
 
 PERIOD = 10e-6
 DELAY = 50e-9
+ENABLE = 2e-6
 
 
-def wake(duty=0.5, early=False, runt=False, shutdown=77.5e-6, stop=90e-6, ready_rises=True):
-    """pd falls at 2 us, osc rises every 10 us from 7 us, ready follows the fourth cycle, and pd rises 0.5 us into a pulse."""
-    rises = np.arange(7e-6, 78e-6, PERIOD)
+def intersect(pulses, windows):
+    return [(max(rise, start), min(fall, stop)) for rise, fall in pulses for start, stop in windows
+            if max(rise, start) < min(fall, stop)]
+
+
+def wake(duty=0.5, rises=None, shutdown=77.5e-6, stop=90e-6, answering_fall=0, cut=False, ready_rise=None,
+         ready_rises=True, ignore_pd=False, ready_toggles=(), ready_high_at_start=False, pd_falls=True, extra_clk=()):
+    """pd falls at 2 us and osc rises every 10 us from 7 us. ready rises after the fourth fall of osc.
+    pd rises 0.5 us into a pulse, then ready falls after the fall of osc counted by answering_fall from 0,
+    and osc stops. clk is osc and ready, with extra_clk added."""
+    rises = np.arange(7e-6, stop, PERIOD) if rises is None else np.asarray(rises)
     falls = rises + duty * PERIOD
-    ready_rise = falls[3] + DELAY
-    if runt:
-        ready_fall = shutdown + DELAY
-        falls[-1] = ready_fall + DELAY
-    else:
-        ready_fall = falls[-1] + DELAY
-    if shutdown is None:
-        ready_fall = None
+    ready = [falls[3] + DELAY if ready_rise is None else ready_rise]
+    if shutdown is not None and not ignore_pd:
+        if cut:
+            # ready falls while osc is high and cuts the last clk pulse
+            answered = shutdown + DELAY
+            falls[np.searchsorted(rises, shutdown) - 1] = answered + DELAY
+        else:
+            answered = falls[falls > shutdown][answering_fall] + DELAY
+        keep = rises < answered
+        rises, falls = rises[keep], falls[keep]
+        ready.append(answered)
+    ready = sorted(ready + list(ready_toggles)) if ready_rises else []
+
+    # clk from osc and ready
+    level = ready_high_at_start
+    windows, opened = [], 0.0 if level else None
+    for moment in ready:
+        if level:
+            windows.append((opened, moment))
+        else:
+            opened = moment
+        level = not level
+    if level:
+        windows.append((opened, stop))
+    pulses = intersect(list(zip(rises, falls)), windows)
+    clk = logic([moment for pulse in pulses for moment in pulse if moment < stop], VCCD)
+
     keep = falls < stop
-
-    pulses = [(rise, fall) for rise, fall in zip(rises, falls) if rise > ready_rise]
-    if early:
-        pulses.insert(0, (rises[2], falls[2]))
-    if runt:
-        pulses[-1] = (pulses[-1][0], ready_fall)
-    clk = [moment for pulse in pulses for moment in pulse if moment < stop]
-
+    pd = [ENABLE] + ([shutdown] if shutdown else []) if pd_falls else []
     signals = {
-        "v(pd)": logic([2e-6] + ([shutdown] if shutdown else []), 1.8, start_high=True),
-        "v(osc)": logic(list(rises[rises < stop]) + list(falls[keep]), 1.8),
-        "v(clk)": logic(clk, 1.8),
-        "v(xdut.ready)": logic([ready_rise] + ([ready_fall] if ready_fall else []) if ready_rises else [], 1.8),
+        "v(pd)": logic(pd, VCCD, start_high=True),
+        "v(osc)": logic(list(rises) + list(falls[keep]), VDD),
+        "v(clk)": combine(clk, *extra_clk),
+        "v(xdut.ready)": logic(ready, VCCD, start_high=ready_high_at_start),
     }
     time, columns = sample(stop, list(signals.values()), seed=5)
-    return time, dict(zip(signals, columns)), ready_rise
+    return time, dict(zip(signals, columns))
 
 
 def measure(time, columns, **options):
     return wake_figures(time, columns["v(pd)"], columns["v(osc)"], columns["v(clk)"], columns["v(xdut.ready)"],
-                        0.9, 0.9, **options)
+                        VCCD / 2, VDD / 2, **options)
+
+
+def pulse(start, width=1e-6, peak=VCCD):
+    return runt(start, width, peak)
 
 
 def test_clean_wake():
-    time, columns, ready_rise = wake()
-    result = measure(time, columns)
-    assert result.ready_us == pytest.approx((ready_rise - 2e-6) * 1e6, abs=1e-6)
+    result = measure(*wake())
     assert result.ready_us == pytest.approx(40.05, abs=1e-6)
     assert result.early_pulses == 0
     assert result.settled_period_us == pytest.approx(10, rel=1e-6)
     assert result.min_phase_pct == pytest.approx(50, abs=1e-3)
+    assert (result.stray_pulses, result.ready_fall_late, result.ready_drops) == (0, 0, 0)
 
 
-def test_early_pulse_and_runt():
-    time, columns, _ = wake(early=True, runt=True)
-    result = measure(time, columns)
+def test_early_pulse_and_cut_pulse():
+    result = measure(*wake(cut=True, extra_clk=[pulse(27e-6, 5e-6)]))
     assert result.early_pulses == 1
     assert result.ready_us == pytest.approx(40.05, abs=1e-6)
     assert result.min_phase_pct == pytest.approx(5.5, abs=1e-3)
+    assert (result.stray_pulses, result.ready_fall_late) == (0, 0)
 
 
 @pytest.mark.parametrize("duty, shortest, high_is_shorter", [(0.42, 42, True), (0.56, 44, False)])
 def test_shortest_phase_high_or_low(duty, shortest, high_is_shorter):
-    time, columns, _ = wake(duty=duty)
-    result = measure(time, columns)
+    result = measure(*wake(duty=duty))
     assert result.min_phase_pct == pytest.approx(shortest, abs=1e-3)
     assert (result.min_high_pct < result.min_low_pct) == high_is_shorter
 
 
-def test_pulse_open_at_end_of_run():
-    time, columns, _ = wake(shutdown=None, stop=79e-6)
-    assert measure(time, columns).min_phase_pct == pytest.approx(20, abs=1e-3)
+@pytest.mark.parametrize("first_us, shortest", [(1.8, 5.5), (0.3, 3.0)])
+def test_shortest_pulse_first_or_last(first_us, shortest):
+    # ready rises while osc is high, so the first pulse is cut; shut-down cuts the last to 0.55 us
+    result = measure(*wake(cut=True, ready_rise=52e-6 - first_us * 1e-6))
+    assert result.min_high_pct == pytest.approx(shortest, abs=1e-3)
+    assert result.early_pulses == 0
 
 
-def test_missing_ready_is_refused():
-    time, columns, _ = wake(ready_rises=False)
-    with pytest.raises(MeasureError, match="ready never rises"):
-        measure(time, columns)
+def test_settled_period_is_a_mean_of_three():
+    # the last three cycles before shut-down last 9, 10 and 11 us, and the shortest low phase is 4 us
+    rises = [7e-6, 17e-6, 27e-6, 37e-6, 47e-6, 56e-6, 66e-6, 77e-6]
+    result = measure(*wake(rises=rises))
+    assert result.settled_period_us == pytest.approx(10, rel=1e-6)
+    assert result.min_phase_pct == pytest.approx(40, abs=1e-3)
+    assert measure(*wake(rises=rises), settled=1).settled_period_us == pytest.approx(11, rel=1e-6)
+
+
+@pytest.mark.parametrize("peak, counted", [(VCCD / 2 + 0.07, 1), (VCCD / 2 - 0.07, 0)])
+def test_early_runt_counts_at_the_threshold(peak, counted):
+    # both runts stay inside the edge band of 10% of the threshold
+    result = measure(*wake(extra_clk=[pulse(30e-6, 0.2e-6, peak)]))
+    assert result.early_pulses == counted
+
+
+def test_clk_high_at_start_counts():
+    result = measure(*wake(extra_clk=[logic([1.5e-6], VCCD, start_high=True)]))
+    assert result.early_pulses == 1
+    assert result.ready_us == pytest.approx(40.05, abs=1e-6)
+
+
+@pytest.mark.parametrize("extra, stray", [
+    (pulse(85.05e-6), 1),
+    (pulse(85.05e-6, 0.2e-6, VCCD / 2 + 0.07), 1),
+    (pulse(85.05e-6, 0.2e-6, VCCD / 2 - 0.07), 0),
+    (logic([82e-6], VCCD), 1),
+])
+def test_stray_pulse_after_shutdown(extra, stray):
+    # a whole pulse, a runt above and one below the threshold 3 us after ready falls, and a clk held high
+    result = measure(*wake(extra_clk=[extra]))
+    assert result.stray_pulses == stray
+    assert result.ready_fall_late == 0
+    assert result.min_phase_pct == pytest.approx(50, abs=1e-3)
+
+
+def test_qualifier_that_ignores_pd():
+    # osc falls at 82 and 92 us after pd rises, and rises at 97, 107 and 117 us while ready stays high
+    result = measure(*wake(ignore_pd=True, stop=120e-6))
+    assert result.ready_fall_late == 1
+    assert result.stray_pulses == 3
+    assert result.min_phase_pct == pytest.approx(50, abs=1e-3)
+
+
+@pytest.mark.parametrize("answering_fall, late, stray", [(0, 0, 0), (1, 0, 0), (2, 1, 1)])
+def test_ready_falls_by_the_second_fall_of_osc(answering_fall, late, stray):
+    # osc falls at 82, 92 and 102 us after pd rises; ready answering the third lets the pulse at 97 us through
+    result = measure(*wake(answering_fall=answering_fall, stop=120e-6))
+    assert (result.ready_fall_late, result.stray_pulses) == (late, stray)
+
+
+@pytest.mark.parametrize("extra, stray", [((), 0), ((pulse(57e-6, 5e-6),), 1)])
+def test_ready_drop_before_shutdown(extra, stray):
+    # ready falls after osc at 52 us and rises again at 65 us, over the osc pulse at 57 us
+    result = measure(*wake(ready_toggles=[52.05e-6, 65e-6], extra_clk=extra))
+    assert result.ready_drops == 1
+    assert result.stray_pulses == stray
+    assert result.ready_fall_late == 0
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"ready_rises": False}, "ready never rises"),
+    ({"pd_falls": False}, "pd never falls"),
+    ({"ready_high_at_start": True, "ready_toggles": [3e-6]}, "ready is already high when pd falls at 2 us"),
+    ({"shutdown": None, "stop": 79e-6}, "pd never rises"),
+    ({"shutdown": 30e-6}, "before ready rises"),
+])
+def test_wake_refused(options, words):
+    with pytest.raises(MeasureError, match=words):
+        measure(*wake(**options))
 
 
 def test_too_few_settled_cycles():
-    time, columns, _ = wake()
     with pytest.raises(MeasureError, match="fewer than 9"):
-        measure(time, columns, settled=9)
+        measure(*wake(), settled=9)
 
 
-def write_wake(path, **options):
-    time, columns, _ = wake(**options)
-    write_wrdata(path, ["time", *columns], [time, *columns.values()])
+def write_wake(folder, stop=90e-6, log_stop=None, **options):
+    time, columns = wake(stop=stop, **options)
+    write_wrdata(folder / "wake.txt", ["time", *columns], [time, *columns.values()])
+    write_log(folder, log_stop or stop)
 
 
-def test_post_wake(case):
-    write_wake(case / "wake.txt", early=True, runt=True)
+@pytest.mark.parametrize("vdd, vccd", [(VDD, VCCD), (VCCD, VDD)])
+def test_post_wake(case, vdd, vccd, monkeypatch):
+    # the runt peaks between the halves of the two supplies, so it counts only at VCCD / 2
+    monkeypatch.setattr("test_measure_wake.VDD", vdd)
+    monkeypatch.setattr("test_measure_wake.VCCD", vccd)
+    between = pulse(34e-6, 0.2e-6, (vdd + vccd) / 4)
+    write_wake(case, cut=True, extra_clk=[pulse(27e-6, 5e-6, vccd), between])
+    found = figures(run_post("post_wake.py", case, "--ready", "v(xdut.ready)", vdd=vdd, vccd=vccd))
+    expected = {"ready_us": 40.05, "early_pulses": 2 if vccd < vdd else 1, "min_phase_pct": 5.5,
+                "stray_pulses": 0, "ready_fall_late": 0, "ready_drops": 0}
+    assert found == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("options, expected", [
+    ({"extra_clk": [pulse(85.05e-6)]}, {"stray_pulses": 1, "ready_fall_late": 0}),
+    ({"ignore_pd": True, "stop": 120e-6}, {"stray_pulses": 3, "ready_fall_late": 1}),
+])
+def test_post_wake_shutdown_faults(case, options, expected):
+    write_wake(case, **options)
     found = figures(run_post("post_wake.py", case, "--ready", "v(xdut.ready)"))
-    assert found == pytest.approx({"ready_us": 40.05, "early_pulses": 1, "min_phase_pct": 5.5}, abs=1e-3)
+    assert {name: found[name] for name in expected} == expected
+    assert found["min_phase_pct"] == pytest.approx(50, abs=1e-3)
 
 
-def test_post_wake_refuses_missing_ready(case):
-    write_wake(case / "wake.txt", ready_rises=False)
-    assert_refused(run_post("post_wake.py", case, "--ready", "v(xdut.ready)"), "ready never rises")
+def test_post_wake_settled_period(case):
+    write_wake(case, rises=[7e-6, 17e-6, 27e-6, 37e-6, 47e-6, 56e-6, 66e-6, 77e-6])
+    found = figures(run_post("post_wake.py", case, "--ready", "v(xdut.ready)"))
+    assert found["min_phase_pct"] == pytest.approx(40, abs=1e-3)
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"ready_rises": False}, "ready never rises"),
+    ({"pd_falls": False}, "pd never falls"),
+    ({"ready_high_at_start": True, "ready_toggles": [3e-6]}, "ready is already high"),
+    ({"log_stop": 100e-6}, "short of the stop time 100 us"),
+])
+def test_post_wake_refused(case, options, words):
+    write_wake(case, **options)
+    assert_refused(run_post("post_wake.py", case, "--ready", "v(xdut.ready)"), words)
+
+
+def test_post_wake_refuses_missing_column_and_log(case):
+    write_wake(case)
     assert_refused(run_post("post_wake.py", case), "no column v(ready)")
+    (case / "run.log").unlink()
+    assert_refused(run_post("post_wake.py", case, "--ready", "v(xdut.ready)"), "run.log: no such file")
