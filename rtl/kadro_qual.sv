@@ -10,6 +10,7 @@ module kadro_qual (
 
     logic       clear_n;
     logic       running;
+    logic       ready_clear_n;
     logic       count_clear_n;
     logic [2:0] count;
     logic       counted;
@@ -25,9 +26,14 @@ module kadro_qual (
     end
 
     // pd low releases the count at once, since osc is still held low then.
-    // pd high reaches the count only through running, so ready falls while
-    // osc is low and the last clk pulse is whole.
-    assign count_clear_n = clear_n & (running | !pd);
+    // Once ready is up, pd high reaches ready only through running, so ready
+    // falls while osc is low and the last clk pulse is whole.
+    assign ready_clear_n = clear_n & (running | !pd);
+
+    // Before ready, pd high clears the count at once. osc_en drops with pd,
+    // so no falling edge of osc may come to sample it, and a wake that
+    // follows must count four cycles afresh.
+    assign count_clear_n = ready_clear_n & !(pd & !ready);
 
     // four rising edges
     always_ff @(posedge osc or negedge count_clear_n) begin
@@ -41,7 +47,7 @@ module kadro_qual (
 
     // ready latch, open while osc is low
     always_latch begin
-        if (!count_clear_n)
+        if (!ready_clear_n)
             ready = 1'b0;
         else if (!osc)
             ready = counted;

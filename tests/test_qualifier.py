@@ -1,0 +1,39 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_bench(folder, bench, *sources):
+    binary = folder / "bench.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), *map(str, sources)],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def figure(output, name):
+    found = re.findall(rf"(?m)^{name} = (\d+)$", output)
+    assert len(found) == 1, output
+    return int(found[0])
+
+
+def test_every_wake_counts_four_fresh_cycles(tmp_path):
+    output = run_bench(tmp_path, ROOT / "tests/qualifier/kadro_qual_wake_tb.sv", ROOT / "rtl/kadro_qual.sv")
+    assert figure(output, "wakes") == 4, output
+    assert figure(output, "failures") == 0, output
+
+
+def test_bench_catches_a_count_that_survives_pd(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    (copy / "rtl/kadro_qual.sv").write_text((ROOT / "rtl/kadro_qual.sv").read_text())
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/qualifier/count_survives_pd.patch")],
+                           cwd=copy, capture_output=True, text=True, timeout=60)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    output = run_bench(tmp_path, ROOT / "tests/qualifier/kadro_qual_wake_tb.sv", copy / "rtl/kadro_qual.sv")
+    assert figure(output, "failures") == 2, output
+    assert output.count("rising edges of osc since enable, not 4") == 2, output
