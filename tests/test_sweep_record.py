@@ -1,0 +1,73 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CONFIG = """
+[[corner]]
+name = "slow"
+[[corner]]
+name = "fast"
+[[spec]]
+name = "freq"
+figure = "osc.freq_khz"
+min = 75
+max = 125
+unit = "kHz"
+[[spec]]
+name = "duty"
+figure = "osc.duty_pct"
+min = 40
+max = 60
+unit = "%"
+samples = 3
+"""
+
+VALUES = """row,where,value,unit,netlist
+freq,slow,72.5,kHz,schematic
+freq,fast,124,kHz,schematic
+duty,slow sample 1,50,%,schematic
+duty,slow sample 2,61,%,schematic
+duty,slow sample 3,46,%,schematic
+"""
+
+
+def record(folder, values=VALUES, log="row freq missed\nSIGNOFF FAIL\n"):
+    (folder / "sweep.toml").write_text(CONFIG)
+    if values is not None:
+        (folder / "run" / "spec").mkdir(parents=True)
+        (folder / "run" / "spec" / "values.csv").write_text(values)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return subprocess.run([sys.executable, str(ROOT / "sweeps/record.py"), str(folder / "sweep.toml"), str(folder / "run"),
+                           str(folder / "run.log"), str(folder / "out.rst"), "--command", "make sweep"],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_misses_and_absent_figures_are_written(tmp_path):
+    result = record(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.rst").read_text()
+    assert "``SIGNOFF FAIL``" in text and "``make sweep``" in text and "Netlists: schematic" in text
+    assert "**72.5** (miss)" in text
+    assert "     - 124\n" in text
+    # the duty samples: least 46, mean 52.33, greatest 61, sample sigma 7.77, one miss; the fast corner has none
+    assert "   * - duty\n     - slow\n     - 3\n     - 46\n     - 52.33\n     - 61\n     - 7.77\n     - 1\n" in text
+    assert "   * - duty\n     - fast\n     - 0\n     - no figure\n" in text
+
+
+@pytest.mark.parametrize("values, log, words", [
+    (None, "SIGNOFF FAIL\n", "no such file"),
+    (VALUES.replace("72.5", "abc"), "SIGNOFF FAIL\n", "line 2 holds 'abc'"),
+    (VALUES.replace("row,where", "row,place"), "SIGNOFF FAIL\n", "columns"),
+    (VALUES, None, "verdict is unknown"),
+    (VALUES, "Traceback\n", "no verdict"),
+])
+def test_unreadable_runs_are_refused(tmp_path, values, log, words):
+    result = record(tmp_path, values, log)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert not (tmp_path / "out.rst").exists()
