@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Usage: post_wake.py [--dir DIR] [--file wake.txt] [--log run.log] [--pd v(pd)] [--osc v(osc)] [--clk v(clk)] [--ready v(ready)] [--logic-threshold V] [--osc-threshold V] [--settled-cycles 3]"""
+"""Usage: post_wake.py [--dir DIR] [--file wake.txt] [--log run.log] [--pd v(pd)] [--osc v(osc)] [--clk v(clk)] [--ready v(ready)] [--rst-n v(rst_n)] [--logic-threshold V] [--osc-threshold V] [--settled-cycles 3]"""
 import sys
 from pathlib import Path
 
@@ -16,7 +16,8 @@ def measure(arguments):
     columns = [table.column(name) for name in (arguments.pd, arguments.osc, arguments.clk, arguments.ready)]
     logic = post.half_supply(arguments.logic_threshold, "SIGNOFF_VCCD")
     analog = post.half_supply(arguments.osc_threshold, "SIGNOFF_VDD")
-    figures = wake_figures(table.scale, *columns, logic, analog, arguments.settled_cycles)
+    reset = table.column(arguments.rst_n) if arguments.rst_n else None
+    figures = wake_figures(table.scale, *columns, logic, analog, arguments.settled_cycles, reset)
     return {
         "ready_us": figures.ready_us,
         "early_pulses": figures.early_pulses,
@@ -35,6 +36,7 @@ if __name__ == "__main__":
     parser.add_argument("--osc", default="v(osc)")
     parser.add_argument("--clk", default="v(clk)")
     parser.add_argument("--ready", default="v(ready)")
+    parser.add_argument("--rst-n", help="reset column, where the wake starts at the later of its rise and the fall of pd")
     parser.add_argument("--logic-threshold", type=float, help="volts for pd, clk and ready (default: $SIGNOFF_VCCD / 2)")
     parser.add_argument("--osc-threshold", type=float, help="volts (default: $SIGNOFF_VDD / 2)")
     parser.add_argument("--settled-cycles", type=int, default=3)

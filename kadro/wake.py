@@ -19,8 +19,12 @@ class WakeFigures:
     ready_drops: int
 
 
-def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, settled=3):
+def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, settled=3, rst_n=None):
     time = np.asarray(time, dtype=float)
+
+    # a reset holds the qualifier as pd does, so the wake starts at the later release
+    if rst_n is not None:
+        pd = np.where(np.asarray(rst_n, dtype=float) < logic_threshold, 2 * logic_threshold, pd)
     end = float(time[-1])
     pd_edges = find_edges(time, pd, logic_threshold)
     osc_edges = find_edges(time, osc, osc_threshold)

@@ -48,10 +48,10 @@ def read_values(run):
             value = float(entry["value"])
         except (TypeError, ValueError):
             raise RecordError(f"{path}: line {number} holds {entry['value']!r}, not a number") from None
-        match = re.fullmatch(r"(\S+)(?: sample (\d+))?", entry["where"] or "")
+        match = re.fullmatch(r"(\S+((?: \w+=\S+)*))(?: sample (\d+))?", entry["where"] or "")
         if not match or not math.isfinite(value):
             raise RecordError(f"{path}: line {number} cannot be read")
-        values.append((entry["row"], match[1], int(match[2]) if match[2] else None, value, entry["netlist"]))
+        values.append((entry["row"], match[1], int(match[3]) if match[3] else None, value, entry["netlist"]))
     return values
 
 
@@ -94,11 +94,34 @@ def table(header, lines):
     return out
 
 
-def corner_table(corners, rows, values):
-    found = {(name, where): value for name, where, sample, value, _ in values if sample is None}
-    header = ["Corner", *[f"{row['name']} ({row.get('unit', '')}), {limit_text(row)}" for row in rows]]
-    lines = [[corner, *[cell(found.get((row["name"], corner)), row) for row in rows]] for corner in corners]
-    return table(header, lines)
+def places(corner, values):
+    """The corner, or each of its swept conditions (tt sag_v=1.2) in the order met."""
+    found = [where for _, where, _, _, _ in values if where.split()[0] == corner]
+    return list(dict.fromkeys(found)) or [corner]
+
+
+def heading(row):
+    unit = f" ({row['unit']})" if row.get("unit") else ""
+    return f"{row['name']}{unit}, {limit_text(row)}"
+
+
+def corner_tables(corners, rows, values):
+    """One table for each bench, a line for each corner and condition that it ran."""
+    out = []
+    benches = dict.fromkeys(row["figure"].split(".")[0] for row in rows)
+    for bench in benches:
+        chosen = [row for row in rows if row["figure"].split(".")[0] == bench]
+        names = {row["name"] for row in chosen}
+        mine = [entry for entry in values if entry[0] in names]
+        found = {(name, where): value for name, where, sample, value, _ in mine if sample is None}
+        lines = []
+        for corner in corners:
+            applies = [corner in row.get("corners", corners) for row in chosen]
+            if any(applies):
+                lines += [[where, *[cell(found.get((row["name"], where)), row) if runs else "not run"
+                                    for row, runs in zip(chosen, applies)]] for where in places(corner, mine)]
+        out += [f"Bench ``{bench}``:", ""] + table(["Corner", *map(heading, chosen)], lines) + [""]
+    return out
 
 
 def sample_table(corners, rows, values):
@@ -131,7 +154,7 @@ def record(config, run, log, output, command):
     text += [f"Made by ``{command}`` on {datetime.date.today().isoformat()}. Netlists: {', '.join(netlists)}. "
              f"The run ended with ``{last}``.", ""]
     if plain:
-        text += corner_table(corners, plain, values) + [""]
+        text += corner_tables(corners, plain, values)
     if sampled:
         text += sample_table(corners, sampled, values) + [""]
     Path(output).parent.mkdir(parents=True, exist_ok=True)

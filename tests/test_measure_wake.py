@@ -231,3 +231,27 @@ def test_post_wake_refuses_missing_column_and_log(case):
     assert_refused(run_post("post_wake.py", case), "no column v(ready)")
     (case / "run.log").unlink()
     assert_refused(run_post("post_wake.py", case, "--ready", "v(xdut.ready)"), "run.log: no such file")
+
+
+@pytest.mark.parametrize("release, pd_fall, enable", [(5e-6, 2e-6, 5e-6), (1e-6, 2e-6, 2e-6), (3e-6, None, 3e-6)])
+def test_wake_starts_at_the_later_of_reset_and_pd(release, pd_fall, enable):
+    time, columns = wake()
+    reset = logic([release], VCCD)
+    if pd_fall is None:
+        # pd low from the start, held by the reset alone
+        columns["v(pd)"] = np.interp(time, *logic([77.5e-6], VCCD))
+    rst_n = np.interp(time, *reset)
+    result = wake_figures(time, columns["v(pd)"], columns["v(osc)"], columns["v(clk)"], columns["v(xdut.ready)"],
+                          VCCD / 2, VDD / 2, rst_n=rst_n)
+    assert result.ready_us == pytest.approx((42.05e-6 - enable) * 1e6, abs=0.03)
+    assert (result.early_pulses, result.stray_pulses) == (0, 0)
+
+
+def test_post_wake_with_reset(case):
+    time, columns = wake()
+    columns["v(rst_n)"] = np.interp(time, *logic([5e-6], VCCD))
+    write_wrdata(case / "wake.txt", ["time", *columns], [time, *columns.values()])
+    write_log(case, 90e-6)
+    found = figures(run_post("post_wake.py", case, "--ready", "v(xdut.ready)", "--rst-n", "v(rst_n)"))
+    assert found["ready_us"] == pytest.approx(37.05, abs=0.03)
+    assert_refused(run_post("post_wake.py", case, "--ready", "v(xdut.ready)", "--rst-n", "v(reset)"), "no column v(reset)")

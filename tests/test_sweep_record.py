@@ -36,7 +36,8 @@ duty,slow sample 3,46,%,schematic
 
 
 def record(folder, values=VALUES, log="row freq missed\nSIGNOFF FAIL\n"):
-    (folder / "sweep.toml").write_text(CONFIG)
+    if not (folder / "sweep.toml").exists():
+        (folder / "sweep.toml").write_text(CONFIG)
     if values is not None:
         (folder / "run" / "spec").mkdir(parents=True)
         (folder / "run" / "spec" / "values.csv").write_text(values)
@@ -71,3 +72,23 @@ def test_unreadable_runs_are_refused(tmp_path, values, log, words):
     assert result.returncode != 0
     assert words in result.stderr
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_swept_conditions_get_a_line_each(tmp_path):
+    values = VALUES + "freq,fast sag_v=1.2,99,kHz,schematic\nfreq,fast sag_v=0.8,60,kHz,schematic\n"
+    values = values.replace("freq,fast,124,kHz,schematic\n", "")
+    result = record(tmp_path, values)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.rst").read_text()
+    assert "   * - fast sag_v=1.2\n     - 99\n" in text
+    assert "   * - fast sag_v=0.8\n     - **60** (miss)\n" in text
+    assert "   * - slow\n     - **72.5** (miss)\n" in text
+
+
+def test_corners_outside_a_row_are_not_run(tmp_path):
+    config = CONFIG.replace('unit = "kHz"\n', 'unit = "kHz"\ncorners = ["slow"]\n', 1)
+    (tmp_path / "sweep.toml").write_text(config)
+    result = record(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.rst").read_text()
+    assert "   * - fast\n" not in text.split("Samples")[0]
