@@ -17,6 +17,8 @@ test-tools:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
 include rtl/cosim.mk
+include layout/layout.mk
+include sweeps/sweeps.mk
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)

@@ -14,8 +14,4 @@ xc2a c2 VSS sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
 xc2b c2 VSS sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
 xc2c c2 VSS sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
 xc2d c2 VSS sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
-
-* wire estimates: plate straps across the array
-cw1 c1 VSS 15f
-cw2 c2 VSS 15f
 .ends kadro_cap

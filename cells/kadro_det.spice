@@ -10,8 +10,4 @@ xpu idet en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4
 * inverter, l=0.5 to limit crowbar while idet recovers slowly on 0.5 uA
 xpi trip idet VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xni trip idet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire estimates
-cwd idet VSS 3f
-cwt trip VSS 3f
 .ends kadro_det

@@ -80,9 +80,4 @@ xpo1 o1 q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 
 xno1 o1 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpo2 osc o1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xno2 osc o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* wire estimates
-cwq q VSS 2f
-cwqb qb VSS 2f
-cwo osc VSS 5f
 .ends kadro_latch

@@ -11,11 +11,4 @@ xps2 c2 chg2_b ichg VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 * and leaks only picoamperes off the ramp at ff, 85 C
 xnd1 c1 dis1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd2 c2 dis2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-cwi ichg VSS 5f
-cwa chg1_b VSS 2f
-cwb chg2_b VSS 2f
-cwc dis1 VSS 2f
-cwd dis2 VSS 2f
 .ends kadro_switch

@@ -1,0 +1,28 @@
+* KADRO oscillator on the extracted core, 80 us from enable
+.include ../cells/kadro_mirror.spice
+.include ../cells/kadro_osc.spice
+
+* supplies: the macro alone on vdda, so its current is the macro's
+vdda vdda 0 {vdd}
+vdig vdig 0 {vccd}
+
+* enable through a kit inverter, from a source with 1 ns edges
+ven en_b 0 pwl(0 {vccd} 1u {vccd} 1.001u 0)
+xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
+
+xdut vdda 0 en osc ref_ok kadro_osc
+
+* osc into a kit buffer, and the buffer into a 20 fF route
+xload osc 0 0 vdig vdig osc_out sky130_fd_sc_hd__buf_1
+croute osc_out 0 20f
+
+.control
+set num_threads=1
+save v(osc) i(vdda)
+echo stop_us = 81
+tran 20n 81u 0 20n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata osc.txt v(osc) i(vdda)
+.endc
