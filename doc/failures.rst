@@ -55,3 +55,76 @@ Cosimulation library not rebuilt after a Verilator error
    begins with its own name as a pragma and stops the build, and reports a
    latch inlined onto one bit of the output vector as a false NOLATCH, so
    the wrapper routes each output through a net of its own.
+
+Drawn core at 92.3 kHz with the full MIM top contact
+   The generator's MIM top contact spans the whole plate, and Magic
+   extracted 52 fF a unit from the metal4 over it to the metal3 bottom
+   plate, so the first extracted core ran at 92.3 kHz. The top plates are
+   now reached through a narrow contact strip, which leaves about 3 to 5 fF
+   a unit. Metal4 only abuts that strip, since metal4 painted over it split
+   the contact below its minimum width in Magic's rules.
+
+Ramp-node coupling and detector drain load in the first layout
+   A metal5 strap of c1 ran beside a c2 strip and added 9 fF of c1 to c2
+   coupling, and the detector drains carried 10 fF, the most sensitive load
+   of the loop. Straps now keep 2 um from the strips, and the detector and
+   switch devices are flipped with their gates up, so every detector pin
+   lies between the first two rows and each drain carries 5.5 fF.
+
+MIM array spacing
+   A column pitch of 26.0 um broke the wide-metal4 spacing between a top
+   plate and the neighbouring bottom-plate strip, and bottom plates 0.6 um
+   apart between rows broke the capm spacing rules of both decks (1.2 um in
+   KLayout, 1.34 um in Magic). The pitch is now at least 26.06 um, the rows
+   are merged on metal3 and the columns stand 1.5 um apart.
+
+Resistor heads under via1
+   A 0.26 um via1 on the 0.25 um heads of res_high_po left 5 nm metal1
+   steps that failed spacing and via enclosure. The heads are widened to
+   0.26 um in the top cell.
+
+Magic in batch after a script error
+   Magic exits with status 0 after an error in a batch script and waits at
+   its prompt, so a broken layout script could leave an old GDS in place.
+   The make rule closes standard input, deletes the old GDS first and fails
+   when no new one is written.
+
+Count kept over a short power-down during the wake
+   With rst_n and ref_ok high, pd rising during the count dropped osc_en at
+   once, so osc stopped low and no falling edge came to sample pd. The count
+   survived, and the next wake reached ready after the cycles left over
+   (one rising edge after three). In the macro only ref_ok, falling 76 to
+   201 ns after en, cleared the count, so a shorter pd pulse did the same.
+   Before ready, pd high now clears the count at once. The Icarus testbench
+   of the qualifier holds the case, with a planted copy of the old clear.
+
+Oscillator figures from a stopped oscillator
+   The cycle finder took the settled edges wherever they were, so a 100 kHz
+   square wave that stopped at 50 us of an 81 us record still gave 100 kHz
+   and 50%, a current that rose after the stop was never averaged, and a
+   record cut short by an aborted run passed. The cycles must now run to
+   the end of the record, within one and a half of the longest settled
+   phase, and every post script refuses a record that ends before the stop
+   time that its deck prints.
+
+Wake figures blind to shut-down
+   A clk pulse after ready fell was not counted, so a qualifier that
+   ignored pd passed every wake row. The wake figures now count stray clk
+   pulses after shut-down, flag a ready still high at the second falling
+   edge of osc after pd rises, and count falls of ready while running.
+
+Runts inside the edge band
+   Early clk pulses were found with a band of 10% around the threshold, so
+   a runt to 0.97 V against 0.9 V was not counted, nor was a clk high from
+   the start of the record. Early and stray pulses are now counted at the
+   bare threshold, and a clk high at the start counts as one.
+
+Loop margin at the first crossing only
+   A return ratio that crosses unity twice was judged at the first
+   crossing. The margin is now the worst over every crossing, and a gain
+   still above one at the top of the sweep is refused.
+
+Measurement tests with equal supplies
+   Every measurement test ran with VDD equal to VCCD, so a post script that
+   took its threshold from the wrong supply passed. The tests now use
+   1.98 V against 1.62 V, in both orders where it matters.

@@ -5,12 +5,12 @@ SWEEP_JOBS ?= 8
 
 crossings: $(SWEEP_DIR)/crossings.recorded
 mismatch: $(SWEEP_DIR)/mismatch.recorded
-wake-cases: cosim $(SWEEP_DIR)/wake_cases.recorded
+wake-cases: $(SWEEP_DIR)/wake_cases.recorded
 sweeps: crossings mismatch wake-cases
 
 # A sweep records its figures whatever the verdict, since its misses belong
 # to the record. Only a run that leaves no figures or no verdict stops here.
-$(SWEEP_DIR)/%.recorded: sweeps/%.toml FORCE
+$(SWEEP_DIR)/%.recorded: sweeps/%.toml build/layout/kadro_core.gds $(COSIM_LIB) FORCE
 	mkdir -p $(SWEEP_DIR)
 	-$(SIGNOFF) run $< -j $(SWEEP_JOBS) --out $(SWEEP_DIR)/$* > $(SWEEP_DIR)/$*.log 2>&1
 	tail -n 1 $(SWEEP_DIR)/$*.log
