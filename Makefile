@@ -1,13 +1,14 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kadro.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all osc test test-tools signoff pending clean
 
 all: osc
 
-# the oscillator at the typical corner, on the schematic
-osc:
+# the oscillator at the typical corner, on the extracted core
+osc: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt --samples 0
 
 test: test-tools
@@ -20,8 +21,11 @@ include rtl/cosim.mk
 include layout/layout.mk
 include sweeps/sweeps.mk
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+# every configuration, each to its own verdict
+signoff: cosim layout
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending

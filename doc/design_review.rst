@@ -5,9 +5,12 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. The table keeps each fault that they showed,
 with the case that fails, the fix taken into the plan or the circuit, and the
 test or run that covers it. Rows 1 to 11 come from the first review of the
-plan and row 12 from a second one. A run named here is a bench of
-``signoff/kadro.toml`` on the schematic unless the row says otherwise. Parts
-that are not built yet are listed in ``signoff/pending``.
+plan, row 12 from a second one, and rows 13 to 22 from a review of the first
+transistor-level circuit. A run named here is a bench of
+``signoff/kadro.toml`` at tt, ss_cold and ff_hot, with kadro_core extracted
+from its layout and the mirror from its schematic, unless the row says
+otherwise. Benches that run kadro_ref alone (startup, loop, jitter) use its
+schematic. Parts that are not built yet are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +50,7 @@ that are not built yet are listed in ``signoff/pending``.
        cascode's drain. The model is to take Ic, Vtrip, Cramp and td from
        block runs at each corner.
      - startup prints ic_over_iref at every corner (1.000 at tt, 1.000 at
-       ss_cold, 1.005 at ff_hot). The model and its block runs are not built
+       ss_cold, 1.004 at ff_hot). The model and its block runs are not built
        yet (``model``, ``kadro:spec:model_match``).
    * - 4
      - The reference stack may not fit at ss_cold, 1.62 V, with a
@@ -57,8 +60,9 @@ that are not built yet are listed in ``signoff/pending``.
        run found 1.23 V of Vsg for a 4/4 pfet_01v8 at 0.5 uA, ss, -40 C,
        which settled the choice.
      - startup prints Vds − Vdsat of N1, N2, P1, P2 and every mirror output
-       at every corner (0.163 V or more at ss_cold); supply at ss_cold meets
-       freq_supply with 0.51%.
+       and cascode at every corner, and the rows ref_headroom and
+       ref_headroom_cold hold the smallest of them (0.166 V at ss_cold, N2);
+       supply at ss_cold meets freq_supply with 0.24%.
    * - 5
      - Nothing reset the qualifier or the latch at power-up. With pd low
        while both supplies ramp, the count and ready power up at random and
@@ -66,34 +70,40 @@ that are not built yet are listed in ``signoff/pending``.
      - high
      - rst_n clears the qualifier and holds osc_en low. The latch is
        reset-dominant and is held in reset with en low.
-     - The Icarus reset test (``kadro:spec:logic_reset``) and the wake case
-       from a 100 us supply ramp (``wake_supply_ramp``) are not built yet.
-       The wake bench starts with rst_n asserted and pd low at every corner.
+     - The wake case from a 100 us supply ramp (``make wake-cases``,
+       recorded in doc/crossings.rst) reaches ready 43.2 us (tt) and
+       52.3 us (ss_cold) after rst_n with no early pulse. The Icarus reset
+       test (``kadro:spec:logic_reset``) is not built yet. The wake bench
+       starts with rst_n asserted and pd low at every corner.
    * - 6
      - A 1.1 mm res_high_po body gives about 89 kHz at tt, and the poly-width
        term was missing from the corner spread.
      - medium
      - R is ten segments of 99.5 um at 0.35 um width, 1.00 Mohm at tt with
        its heads.
-     - osc at tt, ss_cold and ff_hot (98.4, 82.7 and 120.6 kHz). A device run
-       of one 1 mm res_high_po body gave 0.996 Mohm at tt, 27 C, against the
-       hand figure of 1.0 Mohm.
+     - osc at tt, ss_cold and ff_hot (97.95, 80.75 and 122.41 kHz on the
+       extracted core). A device run of one 1 mm res_high_po body gave
+       0.996 Mohm at tt, 27 C, against the hand figure of 1.0 Mohm.
    * - 7
      - Independent passive corners fall outside 75 to 125 kHz, since R·C
        alone spans 1.68 to 1.
      - medium
-     - No fix until the resistor trim lands. The crossings are to be run
-       once outside CI and recorded as misses with their figures.
-     - Not run yet (``crossings``).
+     - No fix until the resistor trim lands. The crossings are run outside
+       CI and recorded as misses with their figures.
+     - ``make crossings``, recorded in doc/crossings.rst: 131.2 to 134.7 kHz
+       with low passives at -40 C and 73.0 kHz with high passives at ff,
+       85 C, listed in ``signoff/pending``.
    * - 8
      - A stalled oscillator blocked power-down and left ready high after a
        VDDA sag collapsed Iref.
      - medium
      - The start-up's sense leaves the macro as ref_ok, which clears the count
        and ready and drops osc_en while pd is high.
-     - startup's dip case shows ref_ok and Iref back within 0.47 us at every
-       corner. The wake case with a sag while osc is high is not built yet
-       (``wake_vdda_sag``).
+     - startup's dip case shows ref_ok and Iref back within 0.55 us at every
+       corner. The wake case with a 20 us VDDA sag while osc is high
+       (``make wake-cases``, doc/crossings.rst) rides through 1.2 V at every
+       corner; at 0.8 V the qualifier reads ref_ok low and cuts the last clk
+       pulse to about 20%, the stated brown-out behaviour.
    * - 9
      - pd reached the ready latch unsynchronised, so ready could go
        metastable and clk carry a pulse under 1 ns.
@@ -111,8 +121,9 @@ that are not built yet are listed in ``signoff/pending``.
      - The stretch row freq_temp cannot be met by the resistor alone.
      - low
      - Recorded as an expected miss until a compensation is designed.
-     - temp at tt: −3.08% at 85 C and +2.78% at −40 C, listed in
-       ``signoff/pending``.
+     - temp at tt: −2.47% at 85 C and +1.81% at −40 C. The stretch row is
+       met since the repairs of rows 19 and 21; which of their changes
+       narrowed the drift was not isolated.
    * - 12
      - The reference has a second zero-current state. With en high, vbc at
        VDD and vbp and vn at VSS, the start-up holds N2 on, but P1's cascode
@@ -121,7 +132,117 @@ that are not built yet are listed in ``signoff/pending``.
      - high
      - The start-up also pulls vbc low until Iref is sensed.
      - startup's stuck case (``.ic`` on vbc, vbp and vn) and the project's
-       own row ref_start_stuck, 0.40 us or less at every corner. With the
+       own row ref_start_stuck, 1.03 us or less at every corner. With the
        vbc pull-down removed, the stuck case and the supply-ramp case never
        start at tt; that patch is planted as the fault
        ``startup_leaves_cascode_bias``.
+   * - 13
+     - The qualifier's count survived a pd pulse. With ref_ok held high, pd
+       rising 1 us into a low phase after three rising edges of osc dropped
+       osc_en at once, osc stopped low, and no falling edge sampled pd, so
+       the next wake reached ready after one rising edge, not four. A 50 ns
+       pulse did the same, and in the macro only ref_ok (falling 76 to
+       201 ns after en) cleared the count.
+     - high
+     - Before ready, pd high clears the count at once. Once ready is up, pd
+       still reaches ready only through the falling-edge sample, so the last
+       clk pulse stays whole.
+     - The Icarus testbench tests/qualifier/kadro_qual_wake_tb.sv (run by
+       ``make test``): four wakes, each of four fresh cycles, with pd
+       pulses of 30 us and 50 ns during the count in both phases, and a
+       planted copy of the old clear that it must catch.
+   * - 14
+     - The oscillator measurement passed a stopped oscillator. A 100 kHz
+       square wave that stops at 50 us of an 81 us record gave 100 kHz and
+       50%, a current that rose after the stop was not averaged, and a
+       record cut short passed.
+     - high
+     - The cycles must run to the end of the record, within one and a half
+       of the longest settled phase, and every post script refuses a record
+       that ends before the stop time that its deck prints.
+     - tests/test_measure_oscillator.py: stops low and high with the current
+       rising after the stop, a record that ends early, a log without its
+       stop time, for osc, supply and temp.
+   * - 15
+     - The wake measurement stopped looking at ready. A clk pulse after
+       ready fell was not counted, and a qualifier that ignored pd passed
+       every wake row.
+     - medium
+     - New figures stray_pulses, ready_fall_late (ready still high at the
+       second falling edge of osc after pd rises) and ready_drops, held at
+       zero by the rows wake_stray_pulses, wake_ready_fall and
+       wake_ready_drops.
+     - tests/test_measure_wake.py (a stray pulse after shut-down, a
+       qualifier that ignores pd, ready late by one edge); wake at every
+       corner: all three figures are 0.
+   * - 16
+     - Edge finding hid a clk runt to 0.97 V against 0.9 V before ready, and
+       a clk high before enable, since the band was ±10% and only rising
+       edges counted.
+     - low
+     - Early and stray pulses are counted at the bare threshold, and a clk
+       high at the start of the record counts as one.
+     - tests/test_measure_wake.py: runts just above and just below the
+       threshold, clk high at the start.
+   * - 17
+     - The loop margin took the first unity crossing only. A return ratio
+       crossing at 0.79 MHz (60.8 deg) and again at 10.1 MHz (−74.1 deg)
+       reported 60.7 deg.
+     - low
+     - The margin is the worst over every crossing, and a gain still above
+       one at the top of the sweep is refused.
+     - tests/test_measure_loop.py with the worst crossing first and last;
+       loop at every corner (82.0 deg or more).
+   * - 18
+     - Every measurement test used VDD = VCCD = 1.8 V, so swapped supply
+       variables, a threshold from the wrong supply, two removed refusals
+       and a period averaged over one cycle all passed.
+     - low
+     - The tests run with 1.98 V against 1.62 V, in both orders where it
+       matters.
+     - Each of the five changes, tried on a copy, fails at least one test
+       of tests/test_measure_wake.py or tests/test_measure_oscillator.py.
+   * - 19
+     - Cascodes left saturation at the crossings: P1's cascode at −0.14 V
+       (fs, 1.98 V, 85 C), −0.065 V (ff, 1.62 V, 85 C, low passives) and
+       −0.05 V (fs, 1.8 V, 27 C). The bias rested on the threshold step
+       between standard and low-threshold PMOS, which moves with corner.
+     - medium
+     - The cascode bias is two stacked low-threshold diodes, the second
+       wide and short, so the bias follows the mirror's own threshold. The
+       cascodes are wide (64/2, detector cascodes 64/1).
+     - startup at every corner (rows ref_headroom and ref_headroom_cold);
+       ``make crossings``: the smallest margin over fourteen crossings is
+       0.046 V (fs, 1.98 V, 85 C), and 0.053 V over thirty mismatch
+       samples at ff_hot (``make mismatch``).
+   * - 20
+     - ref_ok read high before current flowed during a supply ramp with en
+       high, from VDDA 0.77 to 0.90 V at tt (100 us ramp) and 0.50 to
+       0.84 V at ss_cold (1 ms ramp).
+     - low
+     - A 50 fF MIM carries the sense node up with VDD until vn turns the
+       pull-down on, and the pull-down is drawn like N1, so ref_ok rises at
+       about 70% of Iref.
+     - startup's two ramp cases (20 us and 100 us) and the row ref_ok_early
+       (at most 0.4 V): 0.13 V at tt, 0.24 V at ss_cold, 0.05 V at ff_hot,
+       and at most 0.28 V over the crossings.
+   * - 21
+     - Frequency under mismatch: ten samples at tt gave 94.6 to 104.0 kHz
+       (sigma about 2.6%), set by the 16/4 mirror from P1 to the charge
+       output (Ic sigma 3.0%).
+     - medium
+     - P1 and the charge output are 80/16 (1280 um2 each). P2 and the
+       detector outputs share one smaller size, since an error in their
+       ratio to P1 moves Vgs1 and the detector trip together.
+     - ``make mismatch``: thirty samples at tt give 96.5 to 98.9 kHz (sigma
+       0.61%); CI holds the row freq_mismatch (95 to 105 kHz over the ten
+       samples of duty at tt).
+   * - 22
+     - The start-up bench repeated its five cases line by line over 284
+       lines.
+     - low
+     - One bench-local subcircuit, instantiated for each of six cases (a
+       slow ramp added).
+     - benches/startup.sp, 137 lines; both start-up faults still fail their
+       rows.
+

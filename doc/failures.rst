@@ -128,3 +128,43 @@ Measurement tests with equal supplies
    Every measurement test ran with VDD equal to VCCD, so a post script that
    took its threshold from the wrong supply passed. The tests now use
    1.98 V against 1.62 V, in both orders where it matters.
+
+Cascode bias from a resistor drop
+   A cascode bias set by a drop that follows Iref·R follows the NMOS Vgs1,
+   which moves the wrong way at fs, 85 C, where P1's drain window is only
+   about 0.12 V wide, and the best fit left about 5 mV. A single
+   low-threshold diode moves too little. The bias is two stacked
+   low-threshold diodes, the second wide and short, whose drop is 10 to
+   25 mV fast and hot, 0.2 V at tt and 0.45 V slow and cold.
+
+Slow start-up with the large P1
+   With P1 at 80/16 the sense released the start-up before vbp had come
+   down, and start-up took 4.6 to 7.2 us. A weak pull on vbp (xkickp) now
+   brings the mirror gates down while the start-up is on. At l=1 it pulled
+   vbp under vn at ss_cold, the start-up never released and the reference
+   drew 135 uA, so it is l=4. Routing the same pull into vn instead made
+   the start-up oscillate.
+
+Cascode leakage in power-down
+   64/1 cascodes leaked about 77 nA each at ff_hot with en low. P1's
+   cascode and the charge cascode are 64/2. The detector cascodes stay
+   64/1, since at 64/2 their channel charge slowed the detector and
+   ss_cold fell to 78.9 kHz.
+
+P2 off its ratio to P1
+   P2 at 20/4 carried 1.2 times Iref against the 80/16 P1, because the two
+   sizes fall in different model bins. P2 and the detector outputs are
+   17/4.
+
+Start-up measure that voided a run
+   In the first draft of the bench-local start-up subcircuit, a failed t90
+   measure voided the whole run instead of giving a case 1000 us. The
+   start-up times are now computed from vectors.
+
+MIM of the sense node against its via
+   The metal3 under the top-plate via of the 5 x 5 um sense capacitor broke
+   the capacitor spacing rules of both decks (1.2 um in KLayout, 1.34 um in
+   Magic). The via sits 1.7 um from the plate, and the vertical metal3
+   routing keeps 1.4 um from the capacitor. A metal4 link placed 0.5 um off
+   the top plate's contact strip broke metal4 spacing and left the plate
+   open in LVS; it now lies on the strip's centre.

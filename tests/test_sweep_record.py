@@ -24,6 +24,7 @@ min = 40
 max = 60
 unit = "%"
 samples = 3
+corners = ["slow", "fast"]
 """
 
 VALUES = """row,where,value,unit,netlist
@@ -52,7 +53,7 @@ def test_misses_and_absent_figures_are_written(tmp_path):
     result = record(tmp_path)
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "out.rst").read_text()
-    assert "``SIGNOFF FAIL``" in text and "``make sweep``" in text and "Netlists: schematic" in text
+    assert "``SIGNOFF FAIL``" in text and "``make sweep``" in text and "every cell from its schematic" in text
     assert "**72.5** (miss)" in text
     assert "     - 124\n" in text
     # the duty samples: least 46, mean 52.33, greatest 61, sample sigma 7.77, one miss; the fast corner has none
@@ -92,3 +93,21 @@ def test_corners_outside_a_row_are_not_run(tmp_path):
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "out.rst").read_text()
     assert "   * - fast\n" not in text.split("Samples")[0]
+
+
+def test_sampled_row_without_corners_runs_at_typical(tmp_path):
+    config = CONFIG.replace('name = "fast"\n', 'name = "fast"\nprocess = "tt"\n').replace('corners = ["slow", "fast"]\n', "")
+    (tmp_path / "sweep.toml").write_text(config)
+    values = VALUES + "duty,fast sample 1,52,%,schematic\n"
+    result = record(tmp_path, values)
+    assert result.returncode == 0, result.stderr
+    samples = (tmp_path / "out.rst").read_text().split("Samples")[1]
+    assert "   * - duty\n     - fast\n     - 1\n     - 52\n" in samples
+    assert "     - slow\n" not in samples
+
+
+def test_drawn_cells_are_named(tmp_path):
+    (tmp_path / "sweep.toml").write_text(CONFIG + '[[cell]]\nname = "kadro_core"\nlayout = "core.gds"\n')
+    result = record(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "with kadro_core extracted from its layout, every other cell from its schematic" in (tmp_path / "out.rst").read_text()

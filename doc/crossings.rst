@@ -1,0 +1,118 @@
+Crossings, mismatch and wake cases
+==================================
+
+The locked corners pair each process extreme with the supply, temperature
+and passives that make it worst for one figure. The runs recorded here go
+beyond them: the crossings that the specification's ranges allow, thirty
+mismatch samples at each locked corner, and the wake-up from a supply ramp
+and through a VDDA sag. They are too long or too many for CI, so each is a
+make target that runs signoff on a configuration of its own in
+``sweeps/`` and writes its figures, misses included, to ``doc/runs/``.
+Every run below simulates kadro_core extracted from its layout, with the
+mirror and the kit cells from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Configuration
+     - Record
+   * - ``make crossings``
+     - ``sweeps/crossings.toml``
+     - ``doc/runs/crossings.rst``
+   * - ``make mismatch``
+     - ``sweeps/mismatch.toml``
+     - ``doc/runs/mismatch.rst``
+   * - ``make wake-cases``
+     - ``sweeps/wake_cases.toml``
+     - ``doc/runs/wake_cases.rst``
+
+Crossings
+---------
+
+Fourteen crossings run the osc, supply, pd and startup benches: slow and
+cold at both supply ends, fast and hot at low supply with nominal and low
+passives, sf and fs at both temperature ends, fs at typical conditions,
+low passives with slow or typical transistors at -40 C, and high passives
+with fast or typical transistors at 85 C.
+
+Every transistor figure holds at every crossing. Duty stays within 49.6 to
+50.1%, the frequency moves by at most 1.34% between 1.62 and 1.98 V (fs,
+85 C), the reference starts within 2.5 us, and ref_ok stays under 0.28 V
+on a supply ramp until current flows. The smallest
+headroom of any reference or mirror device is 0.046 V (fs, 1.98 V, 85 C),
+so every device stays saturated. Power-down current peaks at 78 nA at fs,
+1.98 V, 85 C, against a limit that the specification states at the fast
+corner only (23 nA there).
+
+Four crossings miss the untrimmed frequency window of 75 to 125 kHz, all
+of them crossings of the passive corners with the temperature that moves
+the frequency the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Frequency
+   * - ss, 1.98 V, -40 C, res and cap low
+     - 134.7 kHz
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 134.5 kHz
+   * - tt, 1.8 V, -40 C, res and cap low
+     - 131.2 kHz
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 73.0 kHz
+
+R and C at their low corners alone raise 1/(RC) by 1.32, and at their high
+corners lower it to 0.79, against a window of 1.67 to 1. The resistor's
+temperature coefficient adds about 3% at each end, and the process moves
+Vtrip against Vgs1 and the detector delay by a few percent more. No
+transistor design can hold these crossings without a trim of R, which is
+later work, so they stay listed in ``signoff/pending`` with these figures.
+
+.. include:: runs/crossings.rst
+
+Mismatch
+--------
+
+Thirty fixed-seed samples at each locked corner run the osc and startup
+benches. Before the mirror was resized, ten samples at typical gave 94.6
+to 104.0 kHz (a sigma of about 2.6%), because the 16/4 low-threshold
+mirror from P1 to the charge output set Ic with a sigma of 3.0%. With P1
+and the charge output at 80/16, thirty samples give 96.5 to 98.9 kHz at
+typical (sigma 0.60 kHz, 0.61%), 79.4 to 81.7 kHz at ss_cold and 121.0 to
+123.4 kHz at ff_hot. Duty stays within 49.7 to 50.1%, the reference starts
+within 2.8 us, and the smallest headroom is 0.162 V at ss_cold and
+0.053 V at ff_hot. CI keeps ten samples at each corner for duty and ten at
+typical for the frequency (the row freq_mismatch).
+
+.. include:: runs/mismatch.rst
+
+Wake cases
+----------
+
+The supply-ramp case ramps VDDA and VCCD together from 0 V over 100 us
+with pd low and rst_n held low until 105 us, then raises pd at 190 us. At
+tt and ss_cold ready rises 43.2 and 52.3 us after rst_n is released, no
+clk pulse passes before it, the shortest clk phase after it is 49.9% of
+the settled period, and no pulse follows the shut-down.
+
+The sag case drops VDDA from its corner value for 20 us, starting 10% into
+the second clk high phase after ready, and raises pd 10 us into the sag.
+A sag to 1.2 V is ridden through at every corner: osc keeps its phases,
+ready falls on the first falling edge of osc after pd rises, and the
+shortest clk phase is 46.8% of the period (ff_hot).
+
+A sag to 0.8 V is below what the reference stack needs, and the outcome
+depends on how the qualifier's inputs read the sagging VDDA outputs. At tt
+and ff_hot, osc and ref_ok fall below the input threshold of the gates on
+VCCD, so the qualifier sees ref_ok low and clears ready at once. The clk
+pulse that was high is cut to 19.8% (tt) and 21.3% (ff_hot) of the
+period, and nothing follows it. At ss_cold both still read high at 0.8 V,
+so the clk pulse stretches over the sag and ends at the first falling
+edge of osc after VDDA returns. A brown-out of this depth can therefore
+shorten the last clk pulse, as the plan foresaw. These two misses are a
+stated behaviour outside the supply range, not a row of the
+specification.
+
+.. include:: runs/wake_cases.rst
