@@ -111,6 +111,14 @@ module kadro_qual_wake_tb;
         pd = 1'b0;
     endtask
 
+    task automatic expect_stopped(input string phase);
+        #(6 * HALF);
+        if (ready)
+            fail({"ready still high after shut-down ", phase});
+        if (clk_after_shutdown != 0)
+            fail($sformatf("%0d clk pulses after shut-down %s", clk_after_shutdown, phase));
+    endtask
+
     task automatic expect_wakes(input integer count);
         if (wakes != count)
             fail($sformatf("%0d wakes reached ready, expected %0d", wakes, count));
@@ -127,11 +135,7 @@ module kadro_qual_wake_tb;
         // shut-down 10% into a high phase after ready
         wait_rising_edges(2);
         #(0.1 * HALF) shut_down_now;
-        #(6 * HALF);
-        if (ready)
-            fail("ready still high after shut-down");
-        if (clk_after_shutdown != 0)
-            fail($sformatf("%0d clk pulses after shut-down", clk_after_shutdown));
+        expect_stopped("in a high phase");
 
         // pd high for 30 us, 1 us into a low phase after three rising edges
         #(4 * HALF) wake_up;
@@ -164,11 +168,7 @@ module kadro_qual_wake_tb;
         // shut-down in a low phase after ready
         @(negedge osc);
         #(0.5 * HALF) shut_down_now;
-        #(6 * HALF);
-        if (ready)
-            fail("ready still high after shut-down in a low phase");
-        if (clk_after_shutdown != 0)
-            fail($sformatf("%0d clk pulses after shut-down", clk_after_shutdown));
+        expect_stopped("in a low phase");
 
         $display("wakes = %0d", wakes);
         $display("failures = %0d", failures);
