@@ -34,43 +34,68 @@ latch swaps the capacitors, so to first order f = 1/(2RC) and Vgs1 cancels
               rst_n, pd --> (rtl/kadro_qual.sv) --> clk, ready, osc_en -> en
 ```
 
-kadro_core (reference, detectors, switches, capacitors and latch) is the part
-that will be drawn. kadro_osc adds the mirror and is the analog macro.
+kadro_core (reference, detectors, switches, capacitors and latch) is drawn in
+Magic Tcl from the kit's device generators (`layout/kadro_core.tcl`). N1 and
+both detector inputs share one row with dummies, R is ten equal segments with
+dummy ends, and the eight MIM units form an ABBA/BAAB common-centroid array.
+kadro_osc adds the mirror, which stays a schematic, and is the analog macro.
 kadro_qual is synthesisable SystemVerilog.
+
+![kadro_core layout, 111 by 167 um](doc/kadro_core_layout.png)
 
 ## Results
 
-From `signoff run signoff/kadro.toml` as `.ci/run` ran it on a clean clone on
-2026-12-25, on the schematic: every
-analog block is transistor-level SPICE with junction areas and estimated wire
-loads, and no layout is drawn or extracted yet. The wake rows run the
-qualifier's RTL through Verilator in ngspice's d_cosim. The verdict is SIGNOFF
-OPEN, and what stands open is in `signoff/pending`.
+From `signoff run` on `signoff/kadro.toml` and `signoff/kadro_core.toml` as
+`.ci/run` ran them on a clean clone on 2026-12-25. kadro_core is simulated
+extracted from its layout (capacitance only) and the mirror and kit cells from
+their schematics, which is what "extracted core" means below. The startup,
+loop and jitter benches run kadro_ref alone, from its schematic. The wake rows
+run the qualifier's RTL through Verilator in ngspice's d_cosim. The verdict is
+SIGNOFF OPEN for `kadro` and SIGNOFF PASS for `kadro_core`, and what stands
+open is in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| freq_typ (kHz) | 95 to 105 | 98.37 | | | met |
-| freq_corners (kHz) | 75 to 125 | 98.37 | 82.67 | 120.59 | met |
-| freq_supply (%) | at most 3 | 0.03 | 0.51 | 0.22 | met |
-| duty (%), 10 mismatch samples | 40 to 60 | 49.80 to 50.14 | 49.88 to 50.21 | 49.82 to 50.16 | met |
-| idd_run (uA) | at most 5 | 2.42 | | | met |
-| idd_pd (nA) | at most 100 | | | 5.63 | met |
-| wake_ready (us) | at most 80 | 41.10 | 49.06 | 33.40 | met |
-| wake_early_pulses | 0 | 0 | 0 | 0 | met |
-| wake_min_phase (%) | at least 40 | 49.99 | 50.00 | 49.98 | met |
-| ref_start (us) | at most 10 | 0.33 | 0.61 | 0.40 | met |
-| ref_start_stuck (us), own row | at most 10 | 0.30 | 0.28 | 0.40 | met |
-| ref_loop (deg) | at least 45 | 79.2 | 78.3 | 80.9 | met |
-| freq_temp (%), stretch | at most 3 | 3.08 | | | missed |
-| jitter (%), stretch, estimate from .noise | at most 0.1 | 0.067 | | | met |
-| model_match, logic_bench, logic_reset, flow_* | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| freq_typ (kHz) | 95 to 105 | 97.99 | | | extracted core | met |
+| freq_corners (kHz) | 75 to 125 | 97.99 | 80.75 | 122.41 | extracted core | met |
+| freq_mismatch (kHz), own row, 10 samples | 95 to 105 | 96.84 to 98.54 | | | extracted core | met |
+| freq_supply (%) | at most 3 | 0.42 | 0.24 | 1.20 | extracted core | met |
+| duty (%), 10 mismatch samples | 40 to 60 | 49.79 to 50.07 | 49.85 to 50.11 | 49.74 to 50.04 | extracted core | met |
+| idd_run (uA) | at most 5 | 2.49 | | | extracted core | met |
+| idd_pd (nA) | at most 100 | | | 23.3 | extracted core | met |
+| wake_ready (us) | at most 80 | 43.17 | 52.34 | 33.93 | extracted core | met |
+| wake_early_pulses | 0 | 0 | 0 | 0 | extracted core | met |
+| wake_min_phase (%) | at least 40 | 49.93 | 49.98 | 49.88 | extracted core | met |
+| wake_stray_pulses, wake_ready_fall, wake_ready_drops, own rows | 0 | 0 | 0 | 0 | extracted core | met |
+| ref_start (us) | at most 10 | 1.87 | 2.63 | 1.03 | schematic | met |
+| ref_start_stuck (us), own row | at most 10 | 0.64 | 0.97 | 1.03 | schematic | met |
+| ref_headroom (V), own row | at least 0 | 0.171 | 0.166 | 0.061 | schematic | met |
+| ref_headroom_cold (V), own row | at least 0.15 | | 0.166 | | schematic | met |
+| ref_ok_early (V), own row | at most 0.4 | 0.130 | 0.239 | 0.049 | schematic | met |
+| ref_loop (deg) | at least 45 | 82.6 | 83.0 | 82.0 | schematic | met |
+| freq_temp (%), stretch | at most 3 | 2.47 | | | extracted core | met |
+| jitter (%), stretch, estimate from .noise | at most 0.1 | 0.046 | | | schematic | met |
+| model_match, logic_bench, logic_reset, flow_* | | | | | | not built |
+| kadro_core: DRC, LVS | zero errors, match | | | | layout | met |
+| kadro_core: core_freq (kHz), own row | 75 to 125 | 97.95 | 80.75 | 122.41 | extracted core | met |
 
 The corners are those of the specification: tt is 1.8 V and 27 C; ss_cold is
 the slow process at 1.62 V and -40 C with high resistors and capacitors; ff_hot
 is the fast process at 1.98 V and 85 C with low resistors and capacitors. The
 supply bench runs 1.62 and 1.98 V at the process and temperature of each
 corner, and the temp bench runs -40, 27 and 85 C at tt. That CI run took 1 min
-15 s of wall time on 8 cores, tests and the cosimulation build included.
+42 s of wall time on 8 cores, tests and the layout and cosimulation builds
+included.
+
+The crossings beyond the locked corners, thirty mismatch samples at each
+corner and the wake cases from a supply ramp and through a VDDA sag are run
+outside CI by `make crossings`, `make mismatch` and `make wake-cases`, and
+recorded in [doc/crossings.rst](doc/crossings.rst). Four crossings of the
+passive corners with temperature miss the untrimmed 75 to 125 kHz window
+(73.0 to 134.7 kHz) and stay listed in `signoff/pending` until the resistor
+trim lands. Thirty samples at tt give 96.5 to 98.9 kHz. The margin is
+smallest at ff_hot, where the frequency stands 2.6 kHz under its limit
+(123.4 kHz at worst over thirty samples).
 
 ## Use
 
@@ -79,11 +104,13 @@ Two commands do all the set-up:
     make          # the oscillator at the typical corner, with its figures
     make test     # the tests of the project's own measurements
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does.
+`make signoff` runs the whole sign-off on every configuration in `signoff/`,
+`make layout` draws the core, and `.ci/run` does what CI does.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with XSPICE
-and `vlnggen`, Verilator, g++, Python 3 with NumPy (pytest is installed by
-`make test` when missing), and the SKY130 kit under `$PDK_ROOT`. `signoff` is
+and `vlnggen`, Verilator, g++, Icarus Verilog, Magic, Netgen, KLayout, Python 3
+with NumPy (pytest is installed by `make test` when missing), and the SKY130
+kit under `$PDK_ROOT`. `signoff` is
 the sign-off tool, and its last line is the verdict: only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 
@@ -92,9 +119,11 @@ signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block; kadro_core and kadro_osc are the levels above |
+| layout/ | the Magic Tcl script that draws kadro_core, its make rules and the layout plot |
 | rtl/ | kadro_qual.sv, its d_cosim wrapper and the make rules that build it |
 | benches/ | ngspice decks, the loop bench script and the post-scripts of the measurements |
 | kadro/ | the measurement code: wrdata reading, edges, oscillator, wake-up and jitter figures |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements, and the planted faults in tests/faults |
-| doc/ | the design review and the design failures |
+| signoff/ | the configurations, the locked limits and the pending list |
+| sweeps/ | configurations of the runs outside CI (crossings, mismatch, wake cases) and their recorder |
+| tests/ | pytest tests of the measurements and the recorder, the qualifier's Icarus testbench, and the planted faults in tests/faults |
+| doc/ | the design review, the design failures, the crossings record and the layout plot |
