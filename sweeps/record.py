@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Usage: record.py CONFIG RUN_FOLDER LOG OUTPUT [--command TEXT]
 
-Writes the figures of a signoff run of a sweep configuration as a
-reStructuredText table, with every miss and every figure that is absent."""
+Writes the figures of a signoff run of a sweep configuration as
+reStructuredText: signoff's own table of rows with their status, then every
+figure by corner, with every figure that is absent."""
 import argparse
 import csv
 import datetime
@@ -11,8 +12,6 @@ import re
 import sys
 import tomllib
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 class RecordError(Exception):
@@ -61,6 +60,19 @@ def read_values(run):
     return values
 
 
+def read_status(run):
+    """signoff's table of rows, limits and status, as it wrote it."""
+    path = Path(run) / "spec" / "table.md"
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such file, so the run left no status") from None
+    rows = [[entry.strip() for entry in line.strip("|").split("|")] for line in lines]
+    if len(rows) < 3 or rows[0][0] != "Row" or any(len(row) != len(rows[0]) for row in rows):
+        raise RecordError(f"{path}: not a table of rows")
+    return [rows[0], *rows[2:]]
+
+
 def verdict(path):
     path = Path(path)
     try:
@@ -72,10 +84,6 @@ def verdict(path):
     return lines[-1]
 
 
-def missed(row, value):
-    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
-
-
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -85,11 +93,8 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def cell(value, row):
-    if value is None:
-        return "no figure"
-    text = f"{value:.4g}"
-    return f"**{text}** (miss)" if missed(row, value) else text
+def cell(value):
+    return "no figure" if value is None else f"{value:.4g}"
 
 
 def table(header, lines):
@@ -124,33 +129,33 @@ def corner_tables(corners, rows, values):
         for corner in corners:
             applies = [corner in row["corners"] for row in chosen]
             if any(applies):
-                lines += [[where, *[cell(found.get((row["name"], where)), row) if runs else "not run"
+                lines += [[where, *[cell(found.get((row["name"], where))) if runs else "not run"
                                     for row, runs in zip(chosen, applies)]] for where in places(corner, mine)]
         out += [f"Bench ``{bench}``:", ""] + table(["Corner", *map(heading, chosen)], lines) + [""]
     return out
 
 
 def sample_table(corners, rows, values):
-    header = ["Row", "Corner", "Samples", "Least", "Mean", "Greatest", "Sigma", "Misses"]
+    header = ["Row", "Corner", "Samples", "Least", "Mean", "Greatest", "Sigma"]
     lines = []
     for row in rows:
         for corner in [corner for corner in corners if corner in row["corners"]]:
             drawn = [value for name, where, sample, value, _ in values
                      if name == row["name"] and where == corner and sample is not None]
             if not drawn:
-                lines.append([row["name"], corner, "0", "no figure", "", "", "", ""])
+                lines.append([row["name"], corner, "0", "no figure", "", "", ""])
                 continue
             mean = sum(drawn) / len(drawn)
             sigma = math.sqrt(sum((value - mean) ** 2 for value in drawn) / max(len(drawn) - 1, 1))
-            misses = sum(missed(row, value) for value in drawn)
             lines.append([row["name"], corner, str(len(drawn)), f"{min(drawn):.4g}", f"{mean:.4g}",
-                          f"{max(drawn):.4g}", f"{sigma:.3g}", str(misses)])
+                          f"{max(drawn):.4g}", f"{sigma:.3g}"])
     return table(header, lines)
 
 
 def record(config, run, log, output, command):
     corners, rows, drawn = read_config(config)
     values = read_values(run)
+    status = read_status(run)
     last = verdict(log)
     plain = [row for row in rows if not row.get("samples")]
     sampled = [row for row in rows if row.get("samples")]
@@ -160,6 +165,7 @@ def record(config, run, log, output, command):
                 else "every cell from its schematic")
     text += [f"Made by ``{command}`` on {datetime.date.today().isoformat()}, with {netlists}. "
              f"The run ended with ``{last}``.", ""]
+    text += ["Rows as signoff judged them:", ""] + table(status[0], status[1:]) + [""]
     if plain:
         text += corner_tables(corners, plain, values)
     if sampled:
