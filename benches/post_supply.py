@@ -6,19 +6,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kadro import post
-from kadro.errors import MeasureError
-from kadro.oscillator import settled_cycles, supply_change
-from kadro.wrdata import read_wrdata
+from kadro.oscillator import supply_change
 
 
 def frequency(arguments, name, vdd, stop):
-    table = read_wrdata(post.input_path(arguments.dir, name))
-    table.check_reaches(stop)
-    try:
-        cycles = settled_cycles(table.scale, table.column(arguments.osc), arguments.settle_us * 1e-6, vdd / 2)
-    except MeasureError as error:
-        raise MeasureError(f"{table.path}: {error}") from None
-    return cycles.frequency_khz
+    return post.settled_frequency(arguments.dir, name, arguments.osc, arguments.settle_us * 1e-6, vdd / 2, stop)
 
 
 def measure(arguments):

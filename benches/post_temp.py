@@ -6,9 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kadro import post
-from kadro.errors import MeasureError
-from kadro.oscillator import settled_cycles, temperature_drift
-from kadro.wrdata import read_wrdata
+from kadro.oscillator import temperature_drift
 
 
 def measure(arguments):
@@ -16,13 +14,8 @@ def measure(arguments):
     stop = post.stop_time(arguments.dir, arguments.log)
     frequencies = {}
     for label in ("cold", "reference", "hot"):
-        table = read_wrdata(post.input_path(arguments.dir, getattr(arguments, label)))
-        table.check_reaches(stop)
-        try:
-            cycles = settled_cycles(table.scale, table.column(arguments.osc), arguments.settle_us * 1e-6, threshold)
-        except MeasureError as error:
-            raise MeasureError(f"{table.path}: {error}") from None
-        frequencies[label] = cycles.frequency_khz
+        frequencies[label] = post.settled_frequency(arguments.dir, getattr(arguments, label), arguments.osc,
+                                                    arguments.settle_us * 1e-6, threshold, stop)
     worst, drifts = temperature_drift(frequencies, "reference")
     return {
         "drift_cold_pct": drifts["cold"],

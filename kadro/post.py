@@ -6,6 +6,8 @@ from pathlib import Path
 
 from kadro.errors import MeasureError
 from kadro.logfile import read_log_figures
+from kadro.oscillator import settled_cycles
+from kadro.wrdata import read_wrdata
 
 
 def parser(usage):
@@ -40,6 +42,17 @@ def stop_time(folder, log):
     if stop <= 0:
         raise MeasureError(f"{log} gives stop_us = {stop:g}, not a positive time")
     return stop * 1e-6
+
+
+def settled_frequency(folder, name, osc, settle, threshold, stop):
+    """The settled frequency in kHz of one record, which must reach the deck's stop time."""
+    table = read_wrdata(input_path(folder, name))
+    table.check_reaches(stop)
+    try:
+        cycles = settled_cycles(table.scale, table.column(osc), settle, threshold)
+    except MeasureError as error:
+        raise MeasureError(f"{table.path}: {error}") from None
+    return cycles.frequency_khz
 
 
 def run(program, measure, arguments):
