@@ -19,7 +19,9 @@ test-tools:
 
 include rtl/cosim.mk
 include layout/layout.mk
+include flow/flow.mk
 include sweeps/sweeps.mk
+include plots/plots.mk
 
 # every configuration, each to its own verdict
 signoff: cosim layout

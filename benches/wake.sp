@@ -18,7 +18,7 @@ xpd pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save v(pd) v(osc) v(clk) v(ready) v(vccd) v(vdda)
 echo stop_us = 100
 

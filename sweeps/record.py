@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Usage: record.py CONFIG RUN_FOLDER LOG OUTPUT [--command TEXT]
+"""Usage: record.py CONFIG RUN_FOLDER LOG OUTPUT [--command TEXT] [--typical CORNER]
 
 Writes the figures of a signoff run of a sweep configuration as
 reStructuredText: signoff's own table of rows with their status, then every
-figure by corner, with every figure that is absent."""
+figure by corner, with every figure that is absent. With --typical, each
+figure also gets its minimum, typical and maximum over the corners, and every
+miss is listed; a figure absent anywhere then stops the record."""
 import argparse
 import csv
 import datetime
@@ -152,7 +154,95 @@ def sample_table(corners, rows, values):
     return table(header, lines)
 
 
-def record(config, run, log, output, command):
+def row_points(row, values):
+    """The row's figure at each of its corners, where every one must be present."""
+    if row.get("at"):
+        raise RecordError(f"row {row['name']}: the summary takes rows without at conditions")
+    found = {where: value for name, where, sample, value, _ in values if name == row["name"] and sample is None}
+    missing = [corner for corner in row["corners"] if corner not in found]
+    if missing:
+        shown = ", ".join(missing[:8]) + (f" and {len(missing) - 8} more" if len(missing) > 8 else "")
+        raise RecordError(f"row {row['name']}: no figure at {shown}")
+    return {corner: found[corner] for corner in row["corners"]}
+
+
+def figure_points(corners, rows, values):
+    """Each figure at every corner where a row runs it, in the configuration's corner order."""
+    figures = {}
+    for row in rows:
+        points = figures.setdefault(row["figure"], {})
+        for corner, value in row_points(row, values).items():
+            if corner in points and points[corner] != value:
+                raise RecordError(f"{row['figure']} at {corner}: rows give {points[corner]:g} and {value:g}")
+            points[corner] = value
+    return {figure: [(corner, points[corner]) for corner in corners if corner in points]
+            for figure, points in figures.items()}
+
+
+def extreme_table(corners, rows, values, typical):
+    header = ["Figure", "Unit", "Corners", "Minimum", "At", "Typical", "Maximum", "At"]
+    units = {row["figure"]: row.get("unit", "") for row in rows}
+    lines = []
+    for figure, points in figure_points(corners, rows, values).items():
+        if typical not in dict(points):
+            raise RecordError(f"{figure}: no figure at the typical corner {typical}")
+
+        # ties go to the first corner in the configuration's order
+        least = min(points, key=lambda point: point[1])
+        greatest = max(points, key=lambda point: point[1])
+        lower, upper = (least[0], greatest[0]) if least[1] != greatest[1] else ("every corner", "every corner")
+        lines.append([f"``{figure}``", units[figure], str(len(points)), cell(least[1]), lower,
+                      cell(dict(points)[typical]), cell(greatest[1]), upper])
+    return table(header, lines)
+
+
+def misses(rows, values):
+    found = []
+    for row in rows:
+        for corner, value in row_points(row, values).items():
+            if value < row.get("min", -math.inf) or value > row.get("max", math.inf):
+                found.append((row, corner, value))
+    return found
+
+
+def check_status(rows, status, missed):
+    """signoff's status of each row must agree with the misses found here."""
+    header, lines = status[0], status[1:]
+    if "Status" not in header:
+        raise RecordError("signoff's table has no Status column")
+    judged = {line[0]: line[header.index("Status")] for line in lines}
+    for row in rows:
+        label = row.get("about", row["name"])
+        if label not in judged:
+            raise RecordError(f"row {row['name']}: signoff's table has no line {label!r}")
+        count = sum(1 for entry in missed if entry[0] is row)
+        expected = "missed" if count else "met"
+        if not judged[label].startswith(expected):
+            raise RecordError(f"row {row['name']}: signoff says {judged[label]!r}, the figures give {count} misses")
+
+
+def miss_table(missed):
+    if not missed:
+        return ["No figure misses its limit.", ""]
+    lines = [[row["name"], f"``{row['figure']}``", corner, f"{value:.6g}", row.get("unit", ""), limit_text(row)]
+             for row, corner, value in missed]
+    return table(["Row", "Figure", "Corner", "Value", "Unit", "Limit"], lines) + [""]
+
+
+def summary(corners, rows, values, status, typical):
+    if typical not in corners:
+        raise RecordError(f"the typical corner {typical} is not among the configuration's corners")
+    plain = [row for row in rows if not row.get("samples")]
+    missed = misses(plain, values)
+    check_status(plain, status, missed)
+    text = [f"Minimum, typical ({typical}) and maximum of each figure over the corners where it is run. "
+            "Each extreme names its corner, and a tie the first in the configuration's order.", ""]
+    text += extreme_table(corners, plain, values, typical) + [""]
+    text += [f"Misses, {len(missed)} in all:" if missed else "Misses:", ""] + miss_table(missed)
+    return text
+
+
+def record(config, run, log, output, command, typical=None):
     corners, rows, drawn = read_config(config)
     values = read_values(run)
     status = read_status(run)
@@ -166,6 +256,8 @@ def record(config, run, log, output, command):
     text += [f"Made by ``{command}`` on {datetime.date.today().isoformat()}, with {netlists}. "
              f"The run ended with ``{last}``.", ""]
     text += ["Rows as signoff judged them:", ""] + table(status[0], status[1:]) + [""]
+    if typical:
+        text += summary(corners, rows, values, status, typical)
     if plain:
         text += corner_tables(corners, plain, values)
     if sampled:
@@ -181,9 +273,11 @@ def main():
     parser.add_argument("log", help="what signoff printed")
     parser.add_argument("output")
     parser.add_argument("--command", default="make")
+    parser.add_argument("--typical", help="corner of the typical column; adds the extremes and the misses")
     arguments = parser.parse_args()
     try:
-        record(arguments.config, arguments.run, arguments.log, arguments.output, arguments.command)
+        record(arguments.config, arguments.run, arguments.log, arguments.output, arguments.command,
+               arguments.typical)
     except RecordError as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

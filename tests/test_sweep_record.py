@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -128,3 +129,161 @@ def test_drawn_cells_are_named(tmp_path):
     result = record(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "with kadro_core extracted from its layout, every other cell from its schematic" in (tmp_path / "out.rst").read_text()
+
+
+ENUMERATION = """
+[[corner]]
+name = "tt_typ"
+process = "tt"
+[[corner]]
+name = "ss_cold"
+process = "ss"
+[[corner]]
+name = "ff_hot"
+process = "ff"
+[[spec]]
+name = "freq_typ"
+figure = "osc.freq_khz"
+min = 95
+max = 105
+unit = "kHz"
+about = "Frequency at typical"
+corners = ["tt_typ"]
+[[spec]]
+name = "freq"
+figure = "osc.freq_khz"
+min = 75
+max = 125
+unit = "kHz"
+about = "Frequency"
+[[spec]]
+name = "idd_pd"
+figure = "pd.idd_na"
+max = 100
+unit = "nA"
+about = "Power-down current"
+corners = ["tt_typ", "ff_hot"]
+"""
+
+ENUMERATION_VALUES = """row,where,value,unit,netlist
+freq_typ,tt_typ,98,kHz,schematic
+freq,tt_typ,98,kHz,schematic
+freq,ss_cold,72.5,kHz,schematic
+freq,ff_hot,126.25,kHz,schematic
+idd_pd,tt_typ,0.2,nA,schematic
+idd_pd,ff_hot,23,nA,schematic
+"""
+
+ENUMERATION_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency at typical | at least 95, at most 105 | 98 | kHz | tt_typ | 98 | 98 | met on the schematic |
+| Frequency | at least 75, at most 125 | 72.5 | kHz | ss_cold | 72.5 | 126.25 | missed on the schematic |
+| Power-down current | at most 100 | 23 | nA | ff_hot | 0.2 | 23 | met on the schematic |
+"""
+
+
+def enumerate_record(folder, values=ENUMERATION_VALUES, status=ENUMERATION_TABLE, typical="tt_typ"):
+    if not (folder / "sweep.toml").exists():
+        (folder / "sweep.toml").write_text(ENUMERATION)
+    (folder / "run" / "spec").mkdir(parents=True)
+    (folder / "run" / "spec" / "values.csv").write_text(values)
+    (folder / "run" / "spec" / "table.md").write_text(status)
+    (folder / "run.log").write_text("SIGNOFF FAIL\n")
+    return subprocess.run([sys.executable, str(ROOT / "sweeps/record.py"), str(folder / "sweep.toml"), str(folder / "run"),
+                           str(folder / "run.log"), str(folder / "out.rst"), "--command", "make enumeration",
+                           "--typical", typical], capture_output=True, text=True, timeout=60)
+
+
+def extremes(text):
+    return text.split("Minimum, typical")[1].split("Misses")[0]
+
+
+def test_extremes_and_misses_are_written(tmp_path):
+    result = enumerate_record(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.rst").read_text()
+    assert ("   * - ``osc.freq_khz``\n     - kHz\n     - 3\n     - 72.5\n     - ss_cold\n     - 98\n"
+            "     - 126.2\n     - ff_hot\n") in extremes(text)
+    assert "   * - ``pd.idd_na``\n     - nA\n     - 2\n     - 0.2\n     - tt_typ\n     - 0.2\n     - 23\n     - ff_hot\n" in text
+    misses = text.split("Misses, 2 in all:")[1].split("Bench ``osc``")[0]
+    assert "   * - freq\n     - ``osc.freq_khz``\n     - ss_cold\n     - 72.5\n     - kHz\n     - at least 75, at most 125\n" in misses
+    assert "   * - freq\n     - ``osc.freq_khz``\n     - ff_hot\n     - 126.25\n" in misses
+    assert "freq_typ" not in misses and "idd_pd" not in misses
+
+
+def test_extremes_follow_the_values_in_either_order(tmp_path):
+    swapped = ENUMERATION_VALUES.replace("ss_cold,72.5,", "ss_cold,126.25,").replace("ff_hot,126.25,", "ff_hot,72.5,")
+    result = enumerate_record(tmp_path, swapped)
+    assert result.returncode == 0, result.stderr
+    assert "     - 72.5\n     - ff_hot\n     - 98\n     - 126.2\n     - ss_cold\n" in extremes((tmp_path / "out.rst").read_text())
+
+
+def test_a_tie_names_the_first_corner(tmp_path):
+    tied = ENUMERATION_VALUES.replace("ss_cold,72.5", "ss_cold,98").replace("ff_hot,126.25", "ff_hot,99")
+    status = ENUMERATION_TABLE.replace("missed on the schematic", "met on the schematic")
+    result = enumerate_record(tmp_path, tied, status)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.rst").read_text()
+    assert "     - 98\n     - tt_typ\n     - 98\n     - 99\n     - ff_hot\n" in extremes(text)
+    assert "No figure misses its limit." in text
+
+
+def test_a_constant_figure_names_every_corner(tmp_path):
+    flat = ENUMERATION_VALUES.replace("ss_cold,72.5", "ss_cold,98").replace("ff_hot,126.25", "ff_hot,98")
+    status = ENUMERATION_TABLE.replace("missed on the schematic", "met on the schematic")
+    result = enumerate_record(tmp_path, flat, status)
+    assert result.returncode == 0, result.stderr
+    assert "     - 98\n     - every corner\n     - 98\n     - 98\n     - every corner\n" in extremes(
+        (tmp_path / "out.rst").read_text())
+
+
+def test_limits_are_held_at_both_ends(tmp_path):
+    values = ENUMERATION_VALUES.replace("ff_hot,23,", "ff_hot,100.5,")
+    status = ENUMERATION_TABLE.replace("| 0.2 | 23 | met on the schematic |", "| 0.2 | 100.5 | missed on the schematic |")
+    result = enumerate_record(tmp_path, values, status)
+    assert result.returncode == 0, result.stderr
+    misses = (tmp_path / "out.rst").read_text().split("Misses, 3 in all:")[1]
+    assert "   * - idd_pd\n     - ``pd.idd_na``\n     - ff_hot\n     - 100.5\n     - nA\n     - at most 100\n" in misses
+
+
+@pytest.mark.parametrize("values, status, typical, words", [
+    (ENUMERATION_VALUES.replace("freq,ff_hot,126.25,kHz,schematic\n", ""), ENUMERATION_TABLE, "tt_typ",
+     "row freq: no figure at ff_hot"),
+    (ENUMERATION_VALUES.replace("idd_pd,tt_typ,0.2,nA,schematic\n", ""), ENUMERATION_TABLE, "tt_typ",
+     "row idd_pd: no figure at tt_typ"),
+    (ENUMERATION_VALUES.replace("freq_typ,tt_typ,98,", "freq_typ,tt_typ,99,"), ENUMERATION_TABLE, "tt_typ",
+     "rows give 99 and 98"),
+    (ENUMERATION_VALUES, ENUMERATION_TABLE, "tt", "typical corner tt is not among"),
+    (ENUMERATION_VALUES, ENUMERATION_TABLE.replace("missed on", "met on"), "tt_typ",
+     "signoff says 'met on the schematic', the figures give 2 misses"),
+    (ENUMERATION_VALUES, ENUMERATION_TABLE.replace("| Power-down current |", "| Standby current |"), "tt_typ",
+     "no line 'Power-down current'"),
+    (ENUMERATION_VALUES, ENUMERATION_TABLE.replace("Status", "Verdict"), "tt_typ", "no Status column"),
+])
+def test_incomplete_or_inconsistent_enumerations_are_refused(tmp_path, values, status, typical, words):
+    result = enumerate_record(tmp_path, values, status, typical)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert not (tmp_path / "out.rst").exists()
+
+
+def test_figures_off_the_typical_corner_are_refused(tmp_path):
+    (tmp_path / "sweep.toml").write_text(ENUMERATION.replace('corners = ["tt_typ", "ff_hot"]', 'corners = ["ff_hot"]'))
+    values = ENUMERATION_VALUES.replace("idd_pd,tt_typ,0.2,nA,schematic\n", "")
+    result = enumerate_record(tmp_path, values)
+    assert result.returncode != 0
+    assert "pd.idd_na: no figure at the typical corner tt_typ" in result.stderr
+
+
+def test_enumeration_configuration_is_the_script_output(tmp_path):
+    output = tmp_path / "enumeration.toml"
+    subprocess.run([sys.executable, str(ROOT / "sweeps/enumeration_corners.py"), str(output)], check=True, timeout=60)
+    assert output.read_text() == (ROOT / "sweeps/enumeration.toml").read_text()
+    config = tomllib.loads(output.read_text())
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    assert len(corners) == 135
+    assert all(corner["params"]["vccd"] == corner["vdd"] and corner.get("res") == corner.get("cap")
+               for corner in corners.values())
+    assert corners["tt_27_1v8"] == {"name": "tt_27_1v8", "process": "tt", "vdd": 1.8, "temp": 27, "params": {"vccd": 1.8}}
+    rows = {row["name"]: row for row in config["spec"]}
+    assert len(rows["idd_pd"]["corners"]) == 45 and not any("res" in corners[name] for name in rows["idd_pd"]["corners"])

@@ -1,0 +1,25 @@
+* KADRO ramps, trips and osc, 60 us from enable
+.include ../cells/kadro_core.spice
+.include ../cells/kadro_osc.spice
+
+vdda vdda 0 {vdd}
+vdig vdig 0 {vccd}
+
+ven en_b 0 pwl(0 {vccd} 1u {vccd} 1.001u 0)
+xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
+
+xdut vdda 0 en osc ref_ok kadro_osc
+
+xload osc 0 0 vdig vdig osc_out sky130_fd_sc_hd__buf_1
+croute osc_out 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(osc) i(vdda) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.trip1) v(xdut.xcore.trip2)
+echo stop_us = 61
+tran 20n 61u 0 20n
+wrdata waves.txt v(osc) i(vdda) v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.trip1) v(xdut.xcore.trip2)
+.endc
