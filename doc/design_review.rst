@@ -246,3 +246,58 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
      - benches/startup.sp, 137 lines; both start-up faults still fail their
        rows.
 
+   * - 23
+     - The ready latch's asynchronous clear, read by read_slang, became
+       gating of the latch enable, so pd and the resets entered osc's clock
+       path. Setup missed by about 1001 ns and hold repair ran out of
+       buffers.
+     - high
+     - flow/config.mk reads the RTL with Yosys's own reader, which maps the
+       latch to a latch with clear (dlrtn).
+     - the flow bench: no violation, setup slack 0 ns (the latch borrowing),
+       hold slack 0.23 ns.
+   * - 24
+     - With clear-to-Q arcs timed, the loop from ready through the count's
+       clear and count[2] back to the open latch let the timer borrow a
+       whole phase and report about -1001 ns of setup.
+     - medium
+     - One false path through the latch output and the count's clear pins.
+       ready lets pd clear the count only once ready is low, and a cleared
+       count keeps ready low, so no path along it is true.
+     - the flow bench, and ``make pd-sweep`` on the flow's netlist.
+   * - 25
+     - pd raised exactly at the falling edge of osc that ends the count,
+       before ready, gives a ready pulse of zero width in the RTL, since the
+       latch opens on counted while the count's clear is still on its way.
+       clk stays low, because osc is low.
+     - low
+     - None. pd can rise before ready only from a source that clk does not
+       clock, and the datasheet gives the window.
+     - ``make pd-sweep``: no unknown output and no clk pulse under 40% over
+       61 offsets across that edge, with zero-delay cell models, so the
+       width of the window is not measured.
+   * - 26
+     - trip2 reaches only 0.66 to 0.77 V for 16 to 19 ns in some cycles at
+       tt, while trip1 reaches the rail for about 62 ns.
+     - low
+     - None. The latch's reset input switches at a low level, and the pulse
+       ends only when the latch has flipped and dis2 empties c2, so a pulse
+       that flips nothing runs on to the rail.
+     - duty 49.58 to 50.01% over the 135 points of ``make enumeration``,
+       and the ramps and trips curve.
+   * - 27
+     - The model runs about 1% slow against the transistors at every
+       corner. A fresh ramp starts from the charge that the ichg node
+       brings from the other capacitor, which T/2 = Cramp Vtrip / Ic + td
+       leaves out.
+     - low
+     - None, inside the 2% of model_match.
+     - the model bench at tt, ss_cold and ff_hot.
+   * - 28
+     - The logic bench cannot reach the qualifier's own clear of the count
+       by pd before ready, because the model drops ref_ok with en and
+       ref_ok low clears the count too.
+     - low
+     - The qualifier's own testbench holds ref_ok high and covers that path.
+     - ``make test``: tests/qualifier/kadro_qual_wake_tb.sv, which also
+       fails on a planted copy of the old clear.

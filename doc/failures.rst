@@ -168,3 +168,21 @@ MIM of the sense node against its via
    routing keeps 1.4 um from the capacitor. A metal4 link placed 0.5 um off
    the top plate's contact strip broke metal4 spacing and left the plate
    open in LVS; it now lies on the strip's centre.
+
+Ready latch read by read_slang
+   Read by read_slang, the ready latch's asynchronous clear became gating
+   of its enable, which put pd and the resets in osc's clock path. Setup
+   missed by about 1001 ns. The flow reads the RTL with Yosys's own
+   reader, which keeps the clear and maps the latch to dlrtn.
+
+Wake record voided by its time digits
+   benches/wake.sp and wake_sag.sp wrote time with seven digits. At ff,
+   1.98 V, 85 C with high passives two cosimulated time points 0.4 ps
+   apart printed as one time, and the reader refused the record. Both now
+   write ten digits, as the ramp case did.
+
+Bias block run slowed by the latch
+   The first bias run of the model loaded the detector with the latch in
+   a DC sweep. The latch's two stable states made ngspice step gmin at
+   most points, and the run took 88 s at tt. The DC runs now leave the
+   latch out, since its load only acts in the ramp runs, where it stays.

@@ -39,7 +39,13 @@ Magic Tcl from the kit's device generators (`layout/kadro_core.tcl`). N1 and
 both detector inputs share one row with dummies, R is ten equal segments with
 dummy ends, and the eight MIM units form an ABBA/BAAB common-centroid array.
 kadro_osc adds the mirror, which stays a schematic, and is the analog macro.
-kadro_qual is synthesisable SystemVerilog.
+kadro_qual is synthesisable SystemVerilog, placed and routed by the kit's stock
+OpenROAD flow on sky130_fd_sc_hd. `model/kadro_model.sv` is a real-number model
+of kadro_osc whose parameters come from block runs at each corner.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro,
+its pins, its electrical characteristics at the locked corners and over a
+135-point enumeration, the wake-up sequence and how to integrate it.
 
 ![kadro_core layout, 111 by 167 um](doc/kadro_core_layout.png)
 
@@ -75,7 +81,13 @@ open is in `signoff/pending`.
 | ref_loop (deg) | at least 45 | 82.6 | 83.0 | 82.0 | schematic | met |
 | freq_temp (%), stretch | at most 3 | 2.47 | | | extracted core | met |
 | jitter (%), stretch, estimate from .noise | at most 0.1 | 0.046 | | | schematic | met |
-| model_match, logic_bench, logic_reset, flow_* | | | | | | not built |
+| model_match (%) | at most 2 | 1.03 | 1.17 | 0.90 | model and extracted core | met |
+| vtrip_match (mV), own row | -15 to 15 | -0.21 | 3.25 | -3.23 | schematic | met |
+| logic_bench, failed checks | 0 | 0 | | | RTL and model | met |
+| logic_reset, unknown outputs | 0 | 0 | | | RTL | met |
+| flow_violations | 0 | 0 | | | kadro_qual layout | met |
+| flow_setup (ns), slow and fast Liberty, 5% derate | at least 0 | 0 | | | kadro_qual layout | met |
+| flow_hold (ns), slow and fast Liberty, 5% derate | at least 0 | 0.233 | | | kadro_qual layout | met |
 | kadro_core: DRC, LVS | zero errors, match | | | | layout | met |
 | kadro_core: core_freq (kHz), own row | 75 to 125 | 97.95 | 80.75 | 122.41 | extracted core | met |
 
@@ -87,15 +99,26 @@ corner, and the temp bench runs -40, 27 and 85 C at tt. That CI run took 1 min
 42 s of wall time on 8 cores, tests and the layout and cosimulation builds
 included.
 
-The crossings beyond the locked corners, thirty mismatch samples at each
-corner and the wake cases from a supply ramp and through a VDDA sag are run
-outside CI by `make crossings`, `make mismatch` and `make wake-cases`, and
-recorded in [doc/crossings.rst](doc/crossings.rst). Four crossings of the
-passive corners with temperature miss the untrimmed 75 to 125 kHz window
-(73.0 to 134.7 kHz) and stay listed in `signoff/pending` until the resistor
-trim lands. Thirty samples at tt give 96.5 to 98.9 kHz. The margin is
-smallest at ff_hot, where the frequency stands 2.6 kHz under its limit
-(123.4 kHz at worst over thirty samples).
+The setup slack of 0 ns is the qualifier's ready latch borrowing at its D pin.
+No endpoint violates at either Liberty corner. The model runs about 1% slow
+against the transistors at every corner, because a fresh ramp starts from the
+charge that the ichg node brings from the other capacitor.
+
+Runs too long for CI are make targets whose results, misses included, are
+recorded in `doc/runs/`. `make enumeration` runs osc and wake at 135 points (five
+processes, -40, 27 and 85 C, 1.62, 1.8 and 1.98 V, passives low, nominal and
+high) and pd at the 45 with nominal passives. Untrimmed, the frequency leaves
+75 to 125 kHz at 45 of them, all pairing a passive corner with the transistor
+and temperature corners that move the frequency the same way (72.98 to
+135.9 kHz). These stay in `signoff/pending` until the resistor trim lands.
+Every other figure holds at every point. `make crossings`, `make mismatch` and
+`make wake-cases` record the crossings, thirty mismatch samples at each corner
+and the wake cases from a supply ramp and through a VDDA sag
+([doc/crossings.rst](doc/crossings.rst)). Thirty samples at tt give 96.5 to
+98.9 kHz. `make pd-sweep` steps pd across the edges of osc in 1 ns steps on the
+flow's gate-level netlist, and `make curves` draws the datasheet's curves. The
+margin is smallest at ff_hot, where the frequency stands 2.6 kHz under its
+limit (123.4 kHz at worst over thirty samples).
 
 ## Use
 
@@ -105,12 +128,14 @@ Two commands do all the set-up:
     make test     # the tests of the project's own measurements
 
 `make signoff` runs the whole sign-off on every configuration in `signoff/`,
-`make layout` draws the core, and `.ci/run` does what CI does.
+`make layout` draws the core, `make flow` runs the qualifier through the stock
+flow into `build/flow`, and `.ci/run` does what CI does.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with XSPICE
 and `vlnggen`, Verilator, g++, Icarus Verilog, Magic, Netgen, KLayout, Python 3
-with NumPy (pytest is installed by `make test` when missing), and the SKY130
-kit under `$PDK_ROOT`. `signoff` is
+with NumPy (pytest is installed by `make test` when missing), the SKY130
+kit under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with its
+OpenROAD, Yosys and KLayout. `make curves` installs matplotlib. `signoff` is
 the sign-off tool, and its last line is the verdict: only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 
@@ -121,9 +146,12 @@ signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 | cells/ | one hand-written subcircuit a block; kadro_core and kadro_osc are the levels above |
 | layout/ | the Magic Tcl script that draws kadro_core, its make rules and the layout plot |
 | rtl/ | kadro_qual.sv, its d_cosim wrapper and the make rules that build it |
-| benches/ | ngspice decks, the loop bench script and the post-scripts of the measurements |
-| kadro/ | the measurement code: wrdata reading, edges, oscillator, wake-up and jitter figures |
+| model/ | kadro_model.sv, the real-number model of kadro_osc |
+| flow/ | the stock flow's configuration, SDC and script for kadro_qual, and the gate-level pd sweep |
+| benches/ | ngspice decks, the loop, model, logic and flow bench scripts, the logic and model testbenches, and the post-scripts of the measurements |
+| kadro/ | the measurement code: wrdata reading, edges, oscillator, wake-up and jitter figures, the model's block runs, flow reports |
 | signoff/ | the configurations, the locked limits and the pending list |
-| sweeps/ | configurations of the runs outside CI (crossings, mismatch, wake cases) and their recorder |
+| sweeps/ | configurations of the runs outside CI (enumeration, crossings, mismatch, wake cases) and their recorder |
+| plots/ | the runs and the script that draw the datasheet's curves |
 | tests/ | pytest tests of the measurements and the recorder, the qualifier's Icarus testbench, and the planted faults in tests/faults |
-| doc/ | the design review, the design failures, the crossings record and the layout plot |
+| doc/ | the datasheet and its curves, the design review, the design failures, the records of the runs outside CI and the layout plot |
