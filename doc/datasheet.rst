@@ -92,7 +92,7 @@ Pins
      - kadro_osc
      - input
      - VDDA
-     - Enable, high to run; driven by osc_en
+     - Enable, high to run, driven by osc_en
    * - osc
      - kadro_osc
      - output
@@ -572,8 +572,8 @@ CI runs ``make test`` and ``signoff run`` on every configuration in
 ``signoff/``. Five planted faults are caught there: a start-up that never
 fires (ref_start), a start-up that leaves the cascode bias stuck
 (ref_start_stuck), detector inputs drawn at l=1 in place of N1's l=4, which
-fails freq_typ (106.5 kHz) and moves the model's VTRIP by -46 mV
-(vtrip_match), a serpentine jumper left out of the layout (LVS), and a
+fails freq_typ (106.5 kHz) and moves the model's VTRIP 33 to 57 mV under
+Vgs1 (vtrip_match), a serpentine jumper left out of the layout (LVS), and a
 qualifier whose pd clears ready at once (logic_bench).
 
 Runs outside CI are make targets, recorded in ``runs/``:
@@ -596,10 +596,13 @@ Runs outside CI are make targets, recorded in ``runs/``:
    * - ``make curves``
      - ``curves/README.rst``
 
-Not run: the mirror as a drawn cell, since it is a schematic; the start-up,
-loop and jitter benches on the extracted core, since they run kadro_ref
-alone from its schematic; VCCD apart from VDDA; and the resistor trim,
-which is later work.
+Not run:
+
+- the mirror as a drawn cell, since it is a schematic;
+- the start-up, loop and jitter benches on the extracted core, since they
+  run kadro_ref alone from its schematic;
+- VCCD apart from VDDA;
+- the resistor trim, which is later work.
 
 Curves
 ------

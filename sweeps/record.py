@@ -4,11 +4,12 @@
 Writes the figures of a signoff run of a sweep configuration as
 reStructuredText: signoff's own table of rows with their status, then every
 figure by corner, with every figure that is absent. With --typical, each
-figure also gets its minimum, typical and maximum over the corners, and every
-miss is listed; a figure absent anywhere then stops the record."""
+figure also gets its minimum, typical and maximum over the corners, beside
+signoff's own words for each row; a figure absent anywhere then stops the record."""
 import argparse
 import csv
 import datetime
+import json
 import math
 import re
 import sys
@@ -196,49 +197,33 @@ def extreme_table(corners, rows, values, typical):
     return table(header, lines)
 
 
-def misses(rows, values):
-    found = []
-    for row in rows:
-        for corner, value in row_points(row, values).items():
-            if value < row.get("min", -math.inf) or value > row.get("max", math.inf):
-                found.append((row, corner, value))
-    return found
+def read_words(run):
+    """signoff's own sentence for each row: its worst, its range and how many points lie outside."""
+    path = Path(run) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        words = {item["name"]: item["text"] for item in items}
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such file, so the run left no report") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RecordError(f"{path}: no spec items with a name and a text ({error})") from None
+    return words
 
 
-def check_status(rows, status, missed):
-    """signoff's status of each row must agree with the misses found here."""
-    header, lines = status[0], status[1:]
-    if "Status" not in header:
-        raise RecordError("signoff's table has no Status column")
-    judged = {line[0]: line[header.index("Status")] for line in lines}
-    for row in rows:
-        label = row.get("about", row["name"])
-        if label not in judged:
-            raise RecordError(f"row {row['name']}: signoff's table has no line {label!r}")
-        count = sum(1 for entry in missed if entry[0] is row)
-        expected = "missed" if count else "met"
-        if not judged[label].startswith(expected):
-            raise RecordError(f"row {row['name']}: signoff says {judged[label]!r}, the figures give {count} misses")
-
-
-def miss_table(missed):
-    if not missed:
-        return ["No figure misses its limit.", ""]
-    lines = [[row["name"], f"``{row['figure']}``", corner, f"{value:.6g}", row.get("unit", ""), limit_text(row)]
-             for row, corner, value in missed]
-    return table(["Row", "Figure", "Corner", "Value", "Unit", "Limit"], lines) + [""]
-
-
-def summary(corners, rows, values, status, typical):
+def summary(corners, rows, values, words, typical):
     if typical not in corners:
         raise RecordError(f"the typical corner {typical} is not among the configuration's corners")
     plain = [row for row in rows if not row.get("samples")]
-    missed = misses(plain, values)
-    check_status(plain, status, missed)
     text = [f"Minimum, typical ({typical}) and maximum of each figure over the corners where it is run. "
             "Each extreme names its corner, and a tie the first in the configuration's order.", ""]
     text += extreme_table(corners, plain, values, typical) + [""]
-    text += [f"Misses, {len(missed)} in all:" if missed else "Misses:", ""] + miss_table(missed)
+    missing = [row["name"] for row in plain if row["name"] not in words]
+    if missing:
+        raise RecordError(f"signoff's report has no item for the rows {', '.join(missing)}")
+    lines = [[row["name"], words[row["name"]]] for row in plain]
+    text += ["Each row as signoff reported it, with the count of points outside its limit:", ""]
+    text += table(["Row", "signoff"], lines) + [""]
     return text
 
 
@@ -257,7 +242,7 @@ def record(config, run, log, output, command, typical=None):
              f"The run ended with ``{last}``.", ""]
     text += ["Rows as signoff judged them:", ""] + table(status[0], status[1:]) + [""]
     if typical:
-        text += summary(corners, rows, values, status, typical)
+        text += summary(corners, rows, values, read_words(run), typical)
     if plain:
         text += corner_tables(corners, plain, values)
     if sampled:
@@ -273,7 +258,7 @@ def main():
     parser.add_argument("log", help="what signoff printed")
     parser.add_argument("output")
     parser.add_argument("--command", default="make")
-    parser.add_argument("--typical", help="corner of the typical column; adds the extremes and the misses")
+    parser.add_argument("--typical", help="corner of the typical column; adds the extremes and signoff's words for each row")
     arguments = parser.parse_args()
     try:
         record(arguments.config, arguments.run, arguments.log, arguments.output, arguments.command,

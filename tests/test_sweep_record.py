@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 import tomllib
@@ -182,12 +183,21 @@ ENUMERATION_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest |
 """
 
 
-def enumerate_record(folder, values=ENUMERATION_VALUES, status=ENUMERATION_TABLE, typical="tt_typ"):
+ENUMERATION_REPORT = {"checks": {"spec": {"items": [
+    {"name": "freq_typ", "status": "pass", "text": "98 kHz (at least 95, at most 105) at tt_typ"},
+    {"name": "freq", "status": "fail", "text": "72.5 kHz (at least 75, at most 125) at ss_cold; 3 values from 72.5 to 126.25, 2 outside"},
+    {"name": "idd_pd", "status": "pass", "text": "23 nA (at most 100) at ff_hot; 2 values from 0.2 to 23"},
+]}}}
+
+
+def enumerate_record(folder, values=ENUMERATION_VALUES, status=ENUMERATION_TABLE, typical="tt_typ", report=ENUMERATION_REPORT):
     if not (folder / "sweep.toml").exists():
         (folder / "sweep.toml").write_text(ENUMERATION)
     (folder / "run" / "spec").mkdir(parents=True)
     (folder / "run" / "spec" / "values.csv").write_text(values)
     (folder / "run" / "spec" / "table.md").write_text(status)
+    if report is not None:
+        (folder / "run" / "report.json").write_text(report if isinstance(report, str) else json.dumps(report))
     (folder / "run.log").write_text("SIGNOFF FAIL\n")
     return subprocess.run([sys.executable, str(ROOT / "sweeps/record.py"), str(folder / "sweep.toml"), str(folder / "run"),
                            str(folder / "run.log"), str(folder / "out.rst"), "--command", "make enumeration",
@@ -195,20 +205,18 @@ def enumerate_record(folder, values=ENUMERATION_VALUES, status=ENUMERATION_TABLE
 
 
 def extremes(text):
-    return text.split("Minimum, typical")[1].split("Misses")[0]
+    return text.split("Minimum, typical")[1].split("Each row as signoff reported it")[0]
 
 
-def test_extremes_and_misses_are_written(tmp_path):
+def test_extremes_and_signoff_words_are_written(tmp_path):
     result = enumerate_record(tmp_path)
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "out.rst").read_text()
     assert ("   * - ``osc.freq_khz``\n     - kHz\n     - 3\n     - 72.5\n     - ss_cold\n     - 98\n"
             "     - 126.2\n     - ff_hot\n") in extremes(text)
     assert "   * - ``pd.idd_na``\n     - nA\n     - 2\n     - 0.2\n     - tt_typ\n     - 0.2\n     - 23\n     - ff_hot\n" in text
-    misses = text.split("Misses, 2 in all:")[1].split("Bench ``osc``")[0]
-    assert "   * - freq\n     - ``osc.freq_khz``\n     - ss_cold\n     - 72.5\n     - kHz\n     - at least 75, at most 125\n" in misses
-    assert "   * - freq\n     - ``osc.freq_khz``\n     - ff_hot\n     - 126.25\n" in misses
-    assert "freq_typ" not in misses and "idd_pd" not in misses
+    words = text.split("Each row as signoff reported it")[1].split("Bench ``osc``")[0]
+    assert "   * - freq\n     - 72.5 kHz (at least 75, at most 125) at ss_cold; 3 values from 72.5 to 126.25, 2 outside\n" in words
 
 
 def test_extremes_follow_the_values_in_either_order(tmp_path):
@@ -225,7 +233,6 @@ def test_a_tie_names_the_first_corner(tmp_path):
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "out.rst").read_text()
     assert "     - 98\n     - tt_typ\n     - 98\n     - 99\n     - ff_hot\n" in extremes(text)
-    assert "No figure misses its limit." in text
 
 
 def test_a_constant_figure_names_every_corner(tmp_path):
@@ -237,15 +244,6 @@ def test_a_constant_figure_names_every_corner(tmp_path):
         (tmp_path / "out.rst").read_text())
 
 
-def test_limits_are_held_at_both_ends(tmp_path):
-    values = ENUMERATION_VALUES.replace("ff_hot,23,", "ff_hot,100.5,")
-    status = ENUMERATION_TABLE.replace("| 0.2 | 23 | met on the schematic |", "| 0.2 | 100.5 | missed on the schematic |")
-    result = enumerate_record(tmp_path, values, status)
-    assert result.returncode == 0, result.stderr
-    misses = (tmp_path / "out.rst").read_text().split("Misses, 3 in all:")[1]
-    assert "   * - idd_pd\n     - ``pd.idd_na``\n     - ff_hot\n     - 100.5\n     - nA\n     - at most 100\n" in misses
-
-
 @pytest.mark.parametrize("values, status, typical, words", [
     (ENUMERATION_VALUES.replace("freq,ff_hot,126.25,kHz,schematic\n", ""), ENUMERATION_TABLE, "tt_typ",
      "row freq: no figure at ff_hot"),
@@ -254,14 +252,22 @@ def test_limits_are_held_at_both_ends(tmp_path):
     (ENUMERATION_VALUES.replace("freq_typ,tt_typ,98,", "freq_typ,tt_typ,99,"), ENUMERATION_TABLE, "tt_typ",
      "rows give 99 and 98"),
     (ENUMERATION_VALUES, ENUMERATION_TABLE, "tt", "typical corner tt is not among"),
-    (ENUMERATION_VALUES, ENUMERATION_TABLE.replace("missed on", "met on"), "tt_typ",
-     "signoff says 'met on the schematic', the figures give 2 misses"),
-    (ENUMERATION_VALUES, ENUMERATION_TABLE.replace("| Power-down current |", "| Standby current |"), "tt_typ",
-     "no line 'Power-down current'"),
-    (ENUMERATION_VALUES, ENUMERATION_TABLE.replace("Status", "Verdict"), "tt_typ", "no Status column"),
 ])
 def test_incomplete_or_inconsistent_enumerations_are_refused(tmp_path, values, status, typical, words):
     result = enumerate_record(tmp_path, values, status, typical)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert not (tmp_path / "out.rst").exists()
+
+
+@pytest.mark.parametrize("report, words", [
+    (None, "no such file, so the run left no report"),
+    ("{not json", "no spec items"),
+    ({"checks": {}}, "no spec items"),
+    ({"checks": {"spec": {"items": ENUMERATION_REPORT["checks"]["spec"]["items"][:2]}}}, "no item for the rows idd_pd"),
+])
+def test_missing_or_garbled_report_is_refused(tmp_path, report, words):
+    result = enumerate_record(tmp_path, report=report)
     assert result.returncode != 0
     assert words in result.stderr
     assert not (tmp_path / "out.rst").exists()

@@ -56,9 +56,12 @@ From `signoff run` on `signoff/kadro.toml` and `signoff/kadro_core.toml` as
 extracted from its layout (capacitance only) and the mirror and kit cells from
 their schematics, which is what "extracted core" means below. The startup,
 loop and jitter benches run kadro_ref alone, from its schematic. The wake rows
-run the qualifier's RTL through Verilator in ngspice's d_cosim. The verdict is
-SIGNOFF OPEN for `kadro` and SIGNOFF PASS for `kadro_core`, and what stands
-open is in `signoff/pending`.
+run the qualifier's RTL through Verilator in ngspice's d_cosim. The model,
+logic and flow rows are described in the datasheet. The verdict is SIGNOFF
+PASS for both `kadro` and `kadro_core`, with every planted fault caught. No
+locked corner misses a row. `signoff/pending` lists only the frequency misses
+of the full enumeration beyond the locked corners, which wait for the resistor
+trim.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -95,9 +98,9 @@ The corners are those of the specification: tt is 1.8 V and 27 C; ss_cold is
 the slow process at 1.62 V and -40 C with high resistors and capacitors; ff_hot
 is the fast process at 1.98 V and 85 C with low resistors and capacitors. The
 supply bench runs 1.62 and 1.98 V at the process and temperature of each
-corner, and the temp bench runs -40, 27 and 85 C at tt. That CI run took 1 min
-42 s of wall time on 8 cores, tests and the layout and cosimulation builds
-included.
+corner, and the temp bench runs -40, 27 and 85 C at tt. That CI run took 6 min
+28 s of wall time on 8 cores, tests, the layout and cosimulation builds and the
+stock flow included.
 
 The setup slack of 0 ns is the qualifier's ready latch borrowing at its D pin.
 No endpoint violates at either Liberty corner. The model runs about 1% slow
