@@ -1,11 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from kadro.blocks import kit_cells, simulate, subcircuit
 from kadro.errors import MeasureError
 from kadro.loop import loop_figures
 from kadro.wrdata import read_wrdata
@@ -18,13 +18,6 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 def fail(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def subcircuit(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        fail(f"no subcircuit {name}")
-    return match[0]
 
 
 def joined_lines(text):
@@ -51,15 +44,10 @@ def broken_reference(text):
     return "\n".join(lines), gate
 
 
-def inverter_netlist():
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    return subcircuit(library.read_text(), INVERTER)
-
-
 def deck(header, cells, reference, gate):
     return f"""* kadro reference loop gain
 .include {header}
-{inverter_netlist()}
+{kit_cells(INVERTER)}
 {subcircuit(cells, "kadro_mirror")}
 {reference}
 
@@ -108,17 +96,15 @@ def operating_point(log):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    reference, gate = broken_reference(cells)
-    (folder / "loop.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], cells, reference, gate))
-
-    run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|simulation\(s\) aborted", run.stdout + run.stderr):
-        fail(f"ngspice failed, see {folder / 'loop.log'}")
+    try:
+        reference, gate = broken_reference(cells)
+        log = simulate(folder, "loop", deck(os.environ["SIGNOFF_HEADER"], cells, reference, gate)).read_text()
+    except MeasureError as error:
+        fail(str(error))
 
     # The ac analysis linearises whatever operating point ngspice found. Refuse one without current in R,
     # without ref_ok, or with N2 out of saturation, as in a state throttled by the cascodes.
-    values = operating_point(run.stdout)
+    values = operating_point(log)
     supply = values.get("v(vdd)", 0)
     running = values.get("v(vn)", 0) > 0.3 and values.get("v(ref_ok)", 0) > 0.9 * supply
     if not running or values.get("v(vbp)", 0) - values.get("v(vn)", 0) < 0.1:

@@ -7,8 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kadro.blocks import block_runs, delay_at, oscillator_deck, simulate
 from kadro.errors import MeasureError
 from kadro.model_sim import model_frequency
-from kadro.oscillator import settled_cycles
-from kadro.wrdata import read_wrdata
+from kadro.post import settled_frequency
 
 OSC_STOP = 81e-6
 OSC_SETTLE = 10e-6
@@ -16,9 +15,7 @@ OSC_SETTLE = 10e-6
 
 def transistor_frequency(folder, header, netlist, supply):
     simulate(folder, "osc", oscillator_deck(header, netlist, OSC_STOP))
-    table = read_wrdata(Path(folder) / "osc.txt")
-    table.check_reaches(OSC_STOP)
-    return settled_cycles(table.scale, table.column("v(osc)"), OSC_SETTLE, supply / 2).frequency_khz * 1e3
+    return settled_frequency(folder, "osc.txt", "v(osc)", OSC_SETTLE, supply / 2, OSC_STOP) * 1e3
 
 
 def main():

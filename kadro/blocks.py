@@ -120,7 +120,7 @@ def delay_at(slopes, delays, slope):
 def subcircuit(text, name):
     found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
     if not found:
-        raise MeasureError(f"no subcircuit {name} in the kit's cells")
+        raise MeasureError(f"no subcircuit {name}")
     return found[0]
 
 
