@@ -19,13 +19,14 @@ module kadro_logic_tb #(
     localparam integer WAKE_LIMIT_CYCLES = 8;
     localparam real MIN_SHARE = 0.4;
     localparam real MAX_SHARE = 0.6;
+    localparam real REF_DIP_NS = 300.0;
 
     logic rst_n;
     logic pd;
     logic VDDA;
     logic VSSA;
     logic osc;
-    logic ref_ok;
+    wire  ref_ok;
     logic osc_en;
     logic clk;
     logic ready;
@@ -61,7 +62,9 @@ module kadro_logic_tb #(
     real pd_rise_at = 0.0;
     logic shutdown_pending = 1'b0;
     logic abort_pending = 1'b0;
+    logic ref_dropped = 1'b0;
     integer falls_since_pd = 0;
+    integer falls_since_ref = 0;
     integer rises_since_wake = 0;
     integer osc_edges = 0;
     integer wakes = 0;
@@ -137,6 +140,14 @@ module kadro_logic_tb #(
         if (osc_fell && shutdown_pending)
             falls_since_pd = falls_since_pd + 1;
 
+        // ref_ok reaches ready only through the first falling edge of osc after it moves
+        if (ref_ok_was !== ref_ok)
+            falls_since_ref = 0;
+        if (ref_ok_was === 1'b1 && ref_ok !== 1'b1 && ready_was === 1'b1)
+            ref_dropped = 1'b1;
+        if (osc_fell)
+            falls_since_ref = falls_since_ref + 1;
+
         // ready
         if (ready_was === 1'b0 && ready === 1'b1) begin
             wakes = wakes + 1;
@@ -146,11 +157,14 @@ module kadro_logic_tb #(
         end
         if (ready_was === 1'b1 && ready !== 1'b1 && !abort_pending) begin
             check(osc_low, "ready fell while osc was high");
-            check(shutdown_pending, "ready fell with pd low and no reset");
+            check(shutdown_pending || ref_dropped, "ready fell with pd low, ref_ok high and no reset");
             if (shutdown_pending)
                 check(osc_fell && step_at > pd_rise_at && falls_since_pd == 1,
                       $sformatf("ready fell %0.1f ns after pd rose, not at the first falling edge of osc after it",
                                 step_at - pd_rise_at));
+            else if (ref_dropped)
+                check(osc_fell && falls_since_ref == 1,
+                      "ready fell other than at the first falling edge of osc after ref_ok last moved");
         end
 
         // clk
@@ -172,7 +186,7 @@ module kadro_logic_tb #(
                       $sformatf("clk high for %0.1f ns, %0.1f%% of the settled period",
                                 step_at - clk_rise_at, 100.0 * share(step_at - clk_rise_at)));
             end
-            clk_fall_at = ready === 1'b1 ? step_at : -1.0;
+            clk_fall_at = ready === 1'b1 && !abort_pending ? step_at : -1.0;
         end
         if (clk_edges != clk_rises) begin
             check(1'b0, "clk pulse of zero width");
@@ -181,6 +195,7 @@ module kadro_logic_tb #(
         if (ready_was === 1'b1 && ready !== 1'b1) begin
             shutdown_pending = 1'b0;
             abort_pending = 1'b0;
+            ref_dropped = 1'b0;
         end
         if (ready !== 1'b1)
             clk_fall_at = -1.0;
@@ -203,6 +218,17 @@ module kadro_logic_tb #(
             falls = falls + 1;
         end
         check(ready === 1'b1, $sformatf("no ready within %0d cycles %s", WAKE_LIMIT_CYCLES, what));
+    endtask
+
+    task automatic wait_ready_low(input string what);
+        integer falls;
+        falls = 0;
+        while (ready === 1'b1 && falls < WAKE_LIMIT_CYCLES) begin
+            @(negedge osc);
+            #(2.0 * SETTLE_NS);
+            falls = falls + 1;
+        end
+        check(ready !== 1'b1, $sformatf("ready still high after %0d cycles %s", WAKE_LIMIT_CYCLES, what));
     endtask
 
     task automatic wake_up(input string what);
@@ -234,6 +260,16 @@ module kadro_logic_tb #(
         expect_quiet({"at once after pd rose during the count ", what});
         #(high_ns);
         wake_up({"after pd rose during the count ", what});
+    endtask
+
+    // The model cannot drop ref_ok alone, so the bench forces the net between them: a dip of
+    // the reference that the oscillator rides through.
+    task automatic dip_ref_ok(input string what);
+        force ref_ok = 1'b0;
+        #(REF_DIP_NS);
+        release ref_ok;
+        wait_ready_low({"after a ref_ok dip ", what});
+        wait_ready({"after a ref_ok dip ", what});
     endtask
 
     task automatic check_wakes(input integer count);
@@ -288,18 +324,29 @@ module kadro_logic_tb #(
         #1000 pd_during_count("as a 50 ns pulse", 50.0);
         check_wakes(5);
 
+        // ref_ok dips while osc runs on
+        rising_edges(2);
+        #(0.15 * settled_period) dip_ref_ok("30% into a high phase");
+        check_wakes(6);
+        @(negedge osc);
+        #(0.25 * settled_period - 0.5 * REF_DIP_NS) dip_ref_ok("halfway through a low phase");
+        check_wakes(7);
+
         // supply lost while running, high phase
+        // The model stops osc low and drops ref_ok in the same instant, which cuts the clk pulse
+        // and races the sample, so ready may fall there or hold until osc runs again.
         rising_edges(2);
         #(0.15 * settled_period);
         abort_pending = 1'b1;
         VDDA = 1'b0;
         #(2.0 * SETTLE_NS);
+        abort_pending = 1'b0;
         check(ref_ok === 1'b0, "ref_ok high at once after VDDA fell");
-        check(osc === 1'b0 && ready === 1'b0 && clk === 1'b0, "osc, ready or clk high at once after VDDA fell");
-        check(!abort_pending, "ready did not fall with the supply");
+        check(osc === 1'b0 && clk === 1'b0, "osc or clk high at once after VDDA fell");
         #(3.0 * settled_period) VDDA = 1'b1;
+        wait_ready_low("after the supply came back");
         wait_ready("after the supply came back");
-        check_wakes(6);
+        check_wakes(8);
 
         // reset while running, high phase
         rising_edges(2);
@@ -311,14 +358,14 @@ module kadro_logic_tb #(
         check(!abort_pending, "ready did not fall with rst_n");
         #1000 rst_n = 1'b1;
         wait_ready("after a reset while running");
-        check_wakes(7);
+        check_wakes(9);
 
         // duty over a long run, then shut-down
         clk_pulses = 0;
         repeat (DUTY_CYCLES) @(negedge clk);
         #(0.25 * settled_period) shut_down("after the long run");
         check(clk_pulses >= DUTY_CYCLES, $sformatf("%0d clk pulses judged in the long run", clk_pulses));
-        check_wakes(7);
+        check_wakes(9);
 
         report();
         $finish;

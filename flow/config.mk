@@ -5,9 +5,6 @@ export PLATFORM        = sky130hd
 KADRO_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 KADRO_ROOT := $(abspath $(KADRO_FLOW)/..)
 
-# Yosys's own reader keeps the ready latch's clear as a clear and maps it to
-# dlrtn. read_slang turns it into gating of the latch enable, which puts pd and
-# the resets in osc's clock path.
 export VERILOG_FILES = $(KADRO_ROOT)/rtl/kadro_qual.sv
 export SDC_FILE      = $(KADRO_FLOW)/kadro_qual.sdc
 
@@ -15,6 +12,8 @@ export SDC_FILE      = $(KADRO_FLOW)/kadro_qual.sdc
 export KADRO_SDC_FILE = $(KADRO_FLOW)/kadro_qual.sdc
 
 # timing corners
+# The kit's fastest Liberty is ff at -40 C and 1.95 V, while VCCD reaches
+# 1.98 V: hold, 0.234 ns there, is timed 30 mV below the top of the supply.
 KADRO_LIB_DIR         = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KADRO_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -1,7 +1,7 @@
 current_design kadro_qual
 
-# osc reaches 135.9 kHz (7.36 us) at the fastest corner of the enumeration,
-# before the trim, and 5 us leaves a third of that period in hand
+# osc is fastest at trim code 255 at fs, 1.62 V, -40 C with low passives:
+# 187.4 kHz (5.34 us) with the core extracted, so 5 us keeps 6% in hand
 set clk_period 5000
 create_clock -name osc -period $clk_period [get_ports osc]
 set_clock_uncertainty -setup 0.2 [get_clocks osc]
@@ -11,23 +11,22 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # ports
-set inputs  [get_ports {rst_n pd ref_ok}]
 set outputs [get_ports {osc_en clk ready}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
-set_input_delay  [expr {0.2 * $clk_period}] -clock osc $inputs
+set_input_delay  [expr {0.2 * $clk_period}] -clock osc [get_ports pd]
 set_output_delay [expr {0.2 * $clk_period}] -clock osc $outputs
 
-# ready lets pd clear the count only once ready is low, and a cleared count
-# keeps ready low, so no path through the latch output and a clear of the count
-# is true. The cut also breaks the loop through the open latch, along which the
-# timer otherwise borrows a whole phase.
-set_false_path -through [all_registers -level_sensitive -output_pins] -through [get_pins count*/RESET_B]
+# rst_n and ref_ok are asynchronous to osc, so no path from them is timed.
+# osc is held still while rst_n is low and when ref_ok rises, so neither
+# release can race an edge of osc, and a fall of ref_ok reaches ready only
+# through a falling edge of osc.
+set_false_path -from [get_ports {rst_n ref_ok}]
 
 # derates
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # OpenSTA leaves clear-to-Q arcs untimed by default, which would hide the
-# asynchronous fall of ready on its way into clk
+# path from ready through the count's clear back to ready
 set sta_preset_clear_arcs_enabled 1

@@ -8,32 +8,15 @@ module kadro_qual (
     output logic ready
 );
 
-    logic       clear_n;
-    logic       running;
-    logic       ready_clear_n;
     logic       count_clear_n;
     logic [2:0] count;
     logic       counted;
 
-    assign clear_n = rst_n & ref_ok;
-
-    // shut-down sample
-    always_ff @(negedge osc or negedge clear_n) begin
-        if (!clear_n)
-            running <= 1'b0;
-        else
-            running <= !pd;
-    end
-
-    // pd low releases the count at once, since osc is still held low then.
-    // Once ready is up, pd high reaches ready only through running, so ready
-    // falls while osc is low and the last clk pulse is whole.
-    assign ready_clear_n = clear_n & (running | !pd);
-
-    // Before ready, pd high clears the count at once. osc_en drops with pd,
-    // so no falling edge of osc may come to sample it, and a wake that
-    // follows must count four cycles afresh.
-    assign count_clear_n = ready_clear_n & !(pd & !ready);
+    // ref_ok low clears the count at once. pd high clears it while ready is
+    // low: before ready at once, since osc_en drops with pd and no falling
+    // edge of osc may come, and after ready once the falling-edge sample has
+    // dropped ready. A wake releases it at once, while osc is still held low.
+    assign count_clear_n = rst_n & ref_ok & !(pd & !ready);
 
     // four rising edges
     always_ff @(posedge osc or negedge count_clear_n) begin
@@ -45,12 +28,14 @@ module kadro_qual (
 
     assign counted = count[2];
 
-    // ready latch, open while osc is low
-    always_latch begin
-        if (!ready_clear_n)
-            ready = 1'b0;
-        else if (!osc)
-            ready = counted;
+    // Ready is the shut-down sample: pd and a cleared count reach it only on a
+    // falling edge of osc, so it changes while osc is low and no clk pulse is
+    // cut. An oscillator that has stopped holds it until rst_n.
+    always_ff @(negedge osc or negedge rst_n) begin
+        if (!rst_n)
+            ready <= 1'b0;
+        else
+            ready <= counted & !pd;
     end
 
     assign clk    = osc & ready;

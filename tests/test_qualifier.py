@@ -27,13 +27,35 @@ def test_every_wake_counts_four_fresh_cycles(tmp_path):
     assert figure(output, "failures") == 0, output
 
 
-def test_bench_catches_a_count_that_survives_pd(tmp_path):
-    copy = tmp_path / "copy"
+def patched_copy(folder, patch_name):
+    copy = folder / "copy"
     (copy / "rtl").mkdir(parents=True)
     (copy / "rtl/kadro_qual.sv").write_text((ROOT / "rtl/kadro_qual.sv").read_text())
-    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/qualifier/count_survives_pd.patch")],
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/qualifier" / patch_name)],
                            cwd=copy, capture_output=True, text=True, timeout=60)
     assert patch.returncode == 0, patch.stdout + patch.stderr
-    output = run_bench(tmp_path, ROOT / "tests/qualifier/kadro_qual_wake_tb.sv", copy / "rtl/kadro_qual.sv")
-    assert figure(output, "failures") == 2, output
-    assert output.count("rising edges of osc since enable, not 4") == 2, output
+    return copy / "rtl/kadro_qual.sv"
+
+
+def test_bench_catches_a_count_that_survives_pd(tmp_path):
+    qualifier = patched_copy(tmp_path, "count_survives_pd.patch")
+    output = run_bench(tmp_path, ROOT / "tests/qualifier/kadro_qual_wake_tb.sv", qualifier)
+    assert figure(output, "failures") == 3, output
+    assert output.count("rising edges of osc since enable, not 4") == 3, output
+
+
+def test_ref_ok_dip_cuts_no_clk_pulse_and_a_stop_holds_ready(tmp_path):
+    output = run_bench(tmp_path, ROOT / "tests/qualifier/kadro_qual_ref_ok_tb.sv", ROOT / "rtl/kadro_qual.sv")
+    assert figure(output, "wakes") == 5, output
+    assert figure(output, "failures") == 0, output
+
+
+def test_bench_catches_ref_ok_clearing_ready_at_once(tmp_path):
+    qualifier = patched_copy(tmp_path, "ref_ok_clears_ready_at_once.patch")
+    output = run_bench(tmp_path, ROOT / "tests/qualifier/kadro_qual_ref_ok_tb.sv", qualifier)
+    assert figure(output, "failures") == 10, output
+    assert output.count("ready fell apart from a falling edge of osc") == 4, output
+    assert output.count("clk fell while osc is high") == 2, output
+    assert output.count("clk pulse of 1500.0 ns, shorter than the high phase of osc") == 2, output
+    assert "ready low before rst_n, with osc stopped high and ref_ok low" in output
+    assert "ready low before rst_n, with osc stopped low and ref_ok low" in output
