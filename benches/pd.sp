@@ -1,6 +1,7 @@
 * KADRO power-down current, entered from a running oscillator
 .include ../cells/kadro_core.spice
 .include ../cells/kadro_osc.spice
+.include trim_register.inc
 
 vdda vdda 0 {vdd}
 vdig vdig 0 {vccd}
@@ -9,7 +10,8 @@ vdig vdig 0 {vccd}
 ven en_b 0 pwl(0 {vccd} 1u {vccd} 1.001u 0 25u 0 25.001u {vccd})
 xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
 
-xdut vdda 0 en osc ref_ok kadro_osc
+xdut vdda 0 en osc ref_ok trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 kadro_osc
+xtrim vdig 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim_register
 
 xload osc 0 0 vdig vdig osc_out sky130_fd_sc_hd__buf_1
 croute osc_out 0 20f

@@ -17,7 +17,8 @@ def measure(arguments):
     stop = post.stop_time(arguments.dir, arguments.log)
     low = frequency(arguments, arguments.low, arguments.vdd_low, stop)
     high = frequency(arguments, arguments.high, arguments.vdd_high, stop)
-    return {"freq_low_khz": low, "freq_high_khz": high, "freq_change_pct": supply_change(low, high)}
+    return {"freq_low_khz": low, "freq_high_khz": high, "freq_min_khz": min(low, high), "freq_max_khz": max(low, high),
+            "freq_change_pct": supply_change(low, high)}
 
 
 if __name__ == "__main__":

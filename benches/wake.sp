@@ -1,6 +1,7 @@
 * KADRO wake-up: the analog macro with the qualifier cosimulated
 .include ../cells/kadro_core.spice
 .include ../cells/kadro_osc.spice
+.include trim_register.inc
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}

@@ -9,7 +9,8 @@ aqual_out [d_osc_en d_clk d_ready] [osc_en clk ready] qual_dac
 
 * osc_en to the macro through a kit buffer, osc and ref_ok back through others
 xen osc_en 0 0 vccd vccd en sky130_fd_sc_hd__buf_1
-xdut vdda 0 en osc ref_ok kadro_osc
+xdut vdda 0 en osc ref_ok trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 kadro_osc
+xtrim vccd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim_register
 xosc osc 0 0 vccd vccd osc_in sky130_fd_sc_hd__buf_1
 xok ref_ok 0 0 vccd vccd ok_in sky130_fd_sc_hd__buf_1
 xclk clk 0 0 vccd vccd clk_out sky130_fd_sc_hd__buf_1

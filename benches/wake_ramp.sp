@@ -1,6 +1,7 @@
 * KADRO wake-up from a ramp of both supplies, with the qualifier cosimulated
 .include ../cells/kadro_core.spice
 .include ../cells/kadro_osc.spice
+.include trim_register.inc
 
 * both supplies ramp over 100 us; rst_n is held low until 105 us and pd stays
 * low until the shut-down at 190 us

@@ -1,6 +1,7 @@
 * KADRO wake-up with a VDDA sag while osc is high, with the qualifier cosimulated
 .include ../cells/kadro_core.spice
 .include ../cells/kadro_osc.spice
+.include trim_register.inc
 
 .param sag_v=1.2
 

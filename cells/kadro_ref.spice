@@ -1,17 +1,7 @@
 .subckt kadro_ref VDD VSS en vbp vbc vn ref_ok
 
-* threshold device and resistor
+* threshold device; R from vn to VSS is kadro_res
 xn1 gate2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit the detectors copy, long for matching
-xr1 vn r1 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ ten equal segments give 1.00 Mohm with their heads
-xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
-xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
-xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
-xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
-xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
-xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
-xr8 r7 r8 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
-xr9 r8 r9 VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
-xr10 r9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ segment
 
 * follower and mirror input
 * P1 and the charge output are the one matched pair. P2 and the detector outputs are small: an error in their

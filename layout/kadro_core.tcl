@@ -69,7 +69,6 @@ set sizes {
     latch.xpo2      pfet_01v8           1.68  0.35
     latch.xno2      nfet_01v8           0.84  0.15
     ref.xn1         nfet_01v8           2     4
-    ref.xr          res_high_po_0p35    0.35  99.5
     ref.xn2         nfet_01v8_lvt       8     1
     ref.xp1c        pfet_01v8_lvt       64    2
     ref.xp1         pfet_01v8_lvt       80    16
@@ -243,6 +242,35 @@ set drain_left {xdet1.xn5}
 
 set ports {VDD VSS en vbp vbc vn ichg idet1 idet2 osc ref_ok}
 
+# reference resistor, trim ladder and switches, sized by their netlist
+set file [open cells/kadro_res.spice]
+foreach line [split [read $file] \n] {
+    if {[regexp {^xrf\S* .* w=(\S+) l=(\S+)} $line -> w l]} {
+        lappend fixed_sizes [list $w $l]
+    } elseif {[regexp {^xru(\d+)_\S* .* w=(\S+) l=(\S+)} $line -> bit w l]} {
+        lappend unit_sizes [list $w $l]
+        incr section_units($bit)
+    } elseif {[regexp {^xsw\d+ .* w=(\S+) l=(\S+)} $line -> w l]} {
+        lappend switch_sizes [list $w $l]
+    }
+}
+close $file
+foreach kind {fixed unit switch} {
+    set found [lsort -unique [set ${kind}_sizes]]
+    if {[llength $found] != 1} {
+        error "kadro_res: $kind devices of more than one size: $found"
+    }
+    set ${kind}_size [lindex $found 0]
+}
+set fixed_segments [llength $fixed_sizes]
+set bits [array size section_units]
+for {set bit 0} {$bit < $bits} {incr bit} {
+    if {$section_units($bit) != 1 << $bit} {
+        error "kadro_res: bit $bit has $section_units($bit) units"
+    }
+    lappend ports trim$bit
+}
+
 # drawing rules in um
 set ring_gap 0.3
 set row_margin 0.6
@@ -265,14 +293,21 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# snapped at the corner: a centre off the grid rounds both edges inwards, and magic writes no cut for a via
+# left under its size
 proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set x0 [on_grid [expr {$x - $size / 2.0}]]
+    set y0 [on_grid [expr {$y - $size / 2.0}]]
+    rect $layer $x0 $y0 [expr {$x0 + $size}] [expr {$y0 + $size}]
 }
 
 proc size_of {key} {
     global size
     return $size($key)
+}
+
+proc resistor_model {w} {
+    return res_high_po_[string map {. p} [format %.2f $w]]
 }
 
 # each size is generated once and placed by its origin
@@ -497,25 +532,92 @@ foreach {kind items} $rows {
 }
 set row_count $row_index
 
-# resistor, twelve segments in one ring
-# the outer two are dummies and the rest run in series, both ends at the bottom on channel 0
-lassign [size_of ref.xr] model w l
-set resistor [device_cell $model $w $l nx 12]
-set segment_pitch 0.83
+# fixed resistor, its segments in one ring between two dummies
+# both ends come down to channel 0, vn from the last segment and the ladder's top from the first
+lassign $fixed_size w l
+set segment_count [expr {$fixed_segments + 2}]
+set resistor [device_cell [resistor_model $w] $w $l nx $segment_count]
+set segment_pitch [expr {$w + 0.48}]
 set head_in [expr {$l / 2.0 - 0.055}]
 set head_out [expr {$l / 2.0 + 2.05}]
-set resistor_half_x [expr {5.5 * $segment_pitch + 0.825}]
+set resistor_half_x [expr {($segment_count - 1) / 2.0 * $segment_pitch + $w / 2.0 + 0.65}]
 set resistor_half_y [expr {$l / 2.0 + 2.73}]
 set resistor_x [expr {$widest + 2 + $resistor_half_x}]
 set resistor_dy [expr {$resistor_half_y - $row_half(0) - $row_margin}]
 
 proc segment_x {k} {
-    global resistor_x segment_pitch
-    return [expr {$resistor_x + ($k - 5.5) * $segment_pitch}]
+    global resistor_x segment_pitch segment_count
+    return [expr {$resistor_x + ($k - ($segment_count - 1) / 2.0) * $segment_pitch}]
 }
 
-lappend pins(0) [list vn [segment_x 10] [expr {$resistor_dy - $head_out + 0.1}]]
+lappend pins(0) [list vn [segment_x $fixed_segments] [expr {$resistor_dy - $head_out + 0.1}]]
 lappend pins(0) [list VSS [segment_x 0] [expr {$resistor_dy - $head_out + 0.1}]]
+
+# trim ladder: rows of equal units in one ring, with a dummy row and column on every side
+# the series path runs left to right in even rows and back in odd ones. each row holds an even number of
+# units, so it enters and leaves at its bottom heads, and a metal2 link over the dummy column joins rows.
+set ladder_columns 32
+lassign $unit_size unit_w unit_l
+set units [expr {(1 << $bits) - 1}]
+set ladder_rows [expr {($units + $ladder_columns - 1) / $ladder_columns}]
+set array_columns [expr {$ladder_columns + 2}]
+set array_rows [expr {$ladder_rows + 2}]
+set ladder_cell [device_cell [resistor_model $unit_w] $unit_w $unit_l nx $array_columns m $array_rows]
+set unit_pitch_x [expr {$unit_w + 0.48}]
+set unit_pitch_y [expr {$unit_l + 4.68}]
+set unit_head_in [expr {$unit_l / 2.0 - 0.055}]
+set unit_head_out [expr {$unit_l / 2.0 + 2.05}]
+set unit_head_y [expr {($unit_head_in + $unit_head_out) / 2.0}]
+set unit_head_half [expr {$unit_w / 2.0 - 0.05}]
+set ladder_half_x [expr {($array_columns - 1) / 2.0 * $unit_pitch_x + $unit_w / 2.0 + 0.775}]
+set ladder_half_y [expr {($array_rows - 1) / 2.0 * $unit_pitch_y + $unit_l / 2.0 + 2.855}]
+
+set path {}
+for {set r 0} {$r < $ladder_rows} {incr r} {
+    for {set k 0} {$k < $ladder_columns && [llength $path] < $units} {incr k} {
+        lappend path [list [expr {$r % 2 ? $ladder_columns - $k : $k + 1}] [expr {$ladder_rows - $r}]]
+    }
+}
+
+proc exit_side {n} {
+    global ladder_columns
+    return [expr {$n % $ladder_columns % 2 ? "bottom" : "top"}]
+}
+
+# section boundaries: s8 enters the first unit, s1 to s7 lie between units, VSS leaves the last
+for {set bit 1} {$bit <= $bits} {incr bit} {
+    set n [expr {(1 << $bits) - (1 << $bit)}]
+    if {$n == 0} {
+        set tap(s$bit) start
+    } elseif {$n % $ladder_columns == 0} {
+        set tap(s$bit) [expr {($n / $ladder_columns) % 2 ? "right" : "left"}]
+    } elseif {[lindex $path $n 1] == 1 && [exit_side [expr {$n - 1}]] eq "bottom"} {
+        set tap(s$bit) bottom
+    } else {
+        error "kadro_res: s$bit lies inside the ladder at unit $n"
+    }
+    set tap_node(s$bit) $n
+}
+
+# lines on metal3 down the ladder's left side to the switches, beside the capacitor array
+set left_nets [list VSS s$bits]
+for {set bit [expr {$bits - 1}]} {$bit > 0} {incr bit -1} {
+    if {$tap(s$bit) eq "left"} {
+        lappend left_nets s$bit
+    }
+}
+set index 0
+foreach net $left_nets {
+    set line_x($net) [on_grid [expr {$cap_right + 1.8 + $index * $spine_pitch}]]
+    incr index
+}
+set ladder_left [expr {max($line_x(VSS) + 1, $line_x([lindex $left_nets end]) - 1.4)}]
+set ladder_x [on_grid [expr {$ladder_left + $ladder_half_x}]]
+
+proc unit_x {column} {
+    global ladder_x array_columns unit_pitch_x
+    return [expr {$ladder_x + ($column - ($array_columns - 1) / 2.0) * $unit_pitch_x}]
+}
 
 # spines across channels
 # the capacitor buses count as channel -1
@@ -575,6 +677,12 @@ foreach net [dict keys $net_channels] {
     set spine_x($net) [on_grid $x]
     set spine_high($net) $high
     lappend spines [list $net $spine_x($net) $low $high]
+}
+
+# the ladder's top and VSS leave channel 0 on metal3 lines at the ladder
+lappend pins(0) [list s$bits [segment_x 1] [expr {$resistor_dy - $head_out + 0.1}]]
+foreach net [list VSS s$bits] {
+    lappend pins(0) [list $net $line_x($net) [expr {-$row_half(0) - $row_margin}] metal3]
 }
 
 # tracks, packed from the row outwards
@@ -720,9 +828,9 @@ foreach spine $spines {
     rect metal3 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + $half}] [expr {[lindex $ys end] + 0.3}]
 }
 
-# resistor
+# fixed resistor
 set resistor_y [on_grid [expr {$row_y(0) + $resistor_dy}]]
-place xref_xr $resistor $resistor_x $resistor_y
+place xres_fixed $resistor $resistor_x $resistor_y
 
 proc head {k side} {
     global resistor_y head_in head_out
@@ -743,34 +851,262 @@ proc jumper {k side} {
 }
 
 # heads widened to the via width, since a 5 nm step fails metal1 spacing
-for {set k 0} {$k < 12} {incr k} {
+for {set k 0} {$k < $segment_count} {incr k} {
     foreach side {top bottom} {
         lassign [head $k $side] x low high
         rect metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
     }
 }
 
-# serpentine from vn at segment 10 to VSS at segment 1
-jumper 0 bottom
-for {set k 1} {$k < 10} {incr k} {
+# serpentine from vn at the last segment to s8 at the first
+if {$fixed_segments % 2} {
+    error "kadro_res: an odd number of fixed segments leaves s$bits at the top"
+}
+for {set k 1} {$k < $fixed_segments} {incr k} {
     jumper $k [expr {($k % 2) ? "top" : "bottom"}]
 }
 
 # dummies tied over metal2
-foreach k {0 11} {
+set last_segment [expr {$segment_count - 1}]
+foreach k [list 0 $last_segment] {
     lassign [head $k bottom] x low high
     square via1 $x [expr {$low + 0.3}] 0.26
     lassign [head $k top] x low high
     square via1 $x [expr {$high - 0.3}] 0.26
     rect metal2 [expr {$x - 0.2}] [expr {$resistor_y - $head_out}] [expr {$x + 0.2}] [expr {$resistor_y + $head_out}]
 }
-rect metal2 [segment_x 0] [expr {$resistor_y + $head_out - 0.5}] [segment_x 11] [expr {$resistor_y + $head_out}]
+rect metal2 [segment_x 0] [expr {$resistor_y + $head_out - 0.5}] [segment_x $last_segment] [expr {$resistor_y + $head_out}]
+
+# ladder column from the bottom edge: switches, their channel, the ladder
+set switch_finger 5
+lassign $switch_size switch_w switch_l
+set switch_fingers [expr {round($switch_w / $switch_finger)}]
+set switch_cell [device_cell nfet_01v8 $switch_finger $switch_l nf $switch_fingers viagl 1]
+set strip_pitch [expr {$switch_l + 0.33}]
+set strip_reach [expr {$switch_fingers / 2.0 * $strip_pitch}]
+set switch_half_x [expr {$strip_reach + 0.78}]
+set switch_half_y [expr {$switch_finger / 2.0 + 0.995}]
+set switch_y [on_grid [expr {0.6 + $switch_half_y}]]
+set bar_offset 1.6
+
+set channel_nets [list VSS]
+for {set bit 1} {$bit <= $bits} {incr bit} {
+    lappend channel_nets s$bit
+}
+set y [on_grid [expr {$switch_y + $switch_half_y + 0.8}]]
+foreach net $channel_nets {
+    set ladder_track($net) $y
+    set y [expr {$y + $pitch}]
+}
+set ladder_y [on_grid [expr {$y + 0.4 + $ladder_half_y}]]
+place xres_ladder $ladder_cell $ladder_x $ladder_y
+
+proc unit_y {row} {
+    global ladder_y array_rows unit_pitch_y
+    return [expr {$ladder_y + ($row - ($array_rows - 1) / 2.0) * $unit_pitch_y}]
+}
+
+proc head_y {row} {
+    global unit_head_y
+    return [on_grid [expr {[unit_y $row] - $unit_head_y}]]
+}
+
+proc ladder_jumper {from to row side} {
+    global unit_head_half unit_head_out
+    set x0 [expr {min([unit_x $from], [unit_x $to]) - $unit_head_half}]
+    set x1 [expr {max([unit_x $from], [unit_x $to]) + $unit_head_half}]
+    set y [unit_y $row]
+    if {$side eq "top"} {
+        rect metal1 $x0 [expr {$y + $unit_head_out - 0.5}] $x1 [expr {$y + $unit_head_out}]
+    } else {
+        rect metal1 $x0 [expr {$y - $unit_head_out}] $x1 [expr {$y - $unit_head_out + 0.5}]
+    }
+}
+
+proc wire {layer x0 y0 x1 y1} {
+    global track_width
+    set half [expr {$track_width / 2}]
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+# series jumpers within each row
+for {set n 1} {$n < $units} {incr n} {
+    lassign [lindex $path [expr {$n - 1}]] from row
+    lassign [lindex $path $n] to next_row
+    if {$row == $next_row} {
+        ladder_jumper $from $to $row [exit_side [expr {$n - 1}]]
+    }
+}
+
+# row links over the dummy columns
+for {set n $ladder_columns} {$n < $units} {incr n $ladder_columns} {
+    lassign [lindex $path [expr {$n - 1}]] column row
+    set dummy [expr {$column == 1 ? 0 : $array_columns - 1}]
+    set link_x($n) [unit_x $dummy]
+    set link_high($n) [head_y $row]
+    set link_low($n) [head_y [expr {$row - 1}]]
+    foreach y [list $link_high($n) $link_low($n)] {
+        square via1 [unit_x $column] $y 0.26
+        wire metal2 [unit_x $column] $y $link_x($n) $y
+    }
+    wire metal2 $link_x($n) $link_low($n) $link_x($n) $link_high($n)
+}
+
+# dummies tied on metal1 along both outer columns and both outer rows
+set frame_left [expr {[unit_x 0] - $unit_head_half}]
+set frame_right [expr {[unit_x [expr {$array_columns - 1}]] + $unit_head_half}]
+foreach column [list 0 [expr {$array_columns - 1}]] {
+    set x [unit_x $column]
+    rect metal1 [expr {$x - $unit_head_half}] [expr {[unit_y 0] - $unit_head_out}] \
+        [expr {$x + $unit_head_half}] [expr {[unit_y [expr {$array_rows - 1}]] + $unit_head_out}]
+}
+foreach row [list 0 [expr {$array_rows - 1}]] {
+    set y [unit_y $row]
+    rect metal1 $frame_left [expr {$y + $unit_head_in}] $frame_right [expr {$y + $unit_head_out}]
+    rect metal1 $frame_left [expr {$y - $unit_head_out}] $frame_right [expr {$y - $unit_head_in}]
+}
+
+# far end and spare slots of the last row tied to the dummy column
+lassign [lindex $path end] column row
+set step [expr {($ladder_rows - 1) % 2 ? -1 : 1}]
+ladder_jumper $column [expr {$column + $step}] $row [exit_side [expr {$units - 1}]]
+for {set column [expr {$column + $step}]} {$column > 0 && $column < $array_columns - 1} {incr column $step} {
+    foreach side {top bottom} {
+        ladder_jumper $column [expr {$column + $step}] $row $side
+    }
+}
+
+# taps down to the switch channel on metal3
+foreach net [lsort [array names tap]] {
+    set n $tap_node($net)
+    switch $tap($net) {
+        start {
+            lassign [lindex $path 0] column row
+            set y [head_y $row]
+            square via1 [unit_x $column] $y 0.26
+            wire metal2 $line_x($net) $y [unit_x $column] $y
+            square via2 $line_x($net) $y 0.28
+            lappend drops [list $net $line_x($net) $y]
+        }
+        left {
+            wire metal2 $line_x($net) $link_high($n) $link_x($n) $link_high($n)
+            square via2 $line_x($net) $link_high($n) 0.28
+            lappend drops [list $net $line_x($net) $link_high($n)]
+        }
+        right {
+            square via2 $link_x($n) $link_low($n) 0.28
+            lappend drops [list $net $link_x($n) $link_low($n)]
+        }
+        bottom {
+            lassign [lindex $path [expr {$n - 1}]] column row
+            set x [expr {([unit_x $column] + [unit_x [lindex $path $n 0]]) / 2.0}]
+            set y [expr {[unit_y $row] - $unit_head_out + 0.25}]
+            square via1 $x $y 0.26
+            wire metal2 $x $y $x [expr {$y - 1.1}]
+            square via2 $x [expr {$y - 1.1}] 0.28
+            lappend drops [list $net $x [expr {$y - 1.1}]]
+        }
+    }
+}
+set y [head_y 0]
+square via1 [unit_x 0] $y 0.26
+wire metal2 $line_x(VSS) $y [unit_x 0] $y
+square via2 $line_x(VSS) $y 0.28
+lappend drops [list VSS $line_x(VSS) [track_y 0 VSS]]
+
+# switches, each ring tied to the channel's VSS and each gate down to its trim pin
+# fingers alternate their gate contacts top and bottom at this length, so a metal1 loop round the right
+# side joins them. the strips go up on metal2 bars, even strips above the centre and odd strips below.
+set switch_pitch [expr {(2 * $ladder_half_x - 2 * $switch_half_x - 2) / ($bits - 1)}]
+set gate_in [expr {$switch_finger / 2.0 + 0.16}]
+set gate_out [expr {$gate_in + 0.23}]
+set ring_x [expr {$strip_reach + 0.57}]
+set strap_x [expr {$strip_reach + 0.28}]
+set risers {}
+for {set bit 0} {$bit < $bits} {incr bit} {
+    set x [on_grid [expr {$ladder_left + 1 + $switch_half_x + $bit * $switch_pitch}]]
+    set y $switch_y
+    place xres_xsw$bit $switch_cell $x $y
+
+    for {set k 0} {$k <= $switch_fingers} {incr k} {
+        set strip_x [expr {$x + ($k - $switch_fingers / 2.0) * $strip_pitch}]
+        set bar [expr {$y + ($k % 2 ? -$bar_offset : $bar_offset)}]
+        rect metal1 [expr {$strip_x - 0.13}] [expr {$bar - 0.16}] [expr {$strip_x + 0.13}] [expr {$bar + 0.16}]
+        square via1 $strip_x $bar 0.26
+    }
+    wire metal2 [expr {$x - $strip_reach}] [expr {$y + $bar_offset}] [expr {$x + $strip_reach}] [expr {$y + $bar_offset}]
+    wire metal2 [expr {$x - $strip_reach + $strip_pitch}] [expr {$y - $bar_offset}] \
+        [expr {$x + $strip_reach - $strip_pitch}] [expr {$y - $bar_offset}]
+
+    set first_pad [expr {$x - ($switch_fingers - 1) / 2.0 * $strip_pitch - 0.145}]
+    rect metal1 [expr {$first_pad + $strip_pitch}] [expr {$y + $gate_in}] [expr {$x + $strap_x + 0.23}] [expr {$y + $gate_out}]
+    rect metal1 $first_pad [expr {$y - $gate_out}] [expr {$x + $strap_x + 0.23}] [expr {$y - $gate_in}]
+    rect metal1 [expr {$x + $strap_x}] [expr {$y - $gate_out}] [expr {$x + $strap_x + 0.23}] [expr {$y + $gate_out}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - $gate_out - 0.03}] [expr {$x + 0.16}] [expr {$y - $gate_in}]
+    set gate_via [expr {$y - ($gate_in + $gate_out + 0.03) / 2.0}]
+    square via1 $x $gate_via 0.26
+    wire metal2 $x 0.2 $x $gate_via
+    set port_at(trim$bit) [list $x 0.15 metal2]
+
+    set tie [expr {$x - $ring_x}]
+    rect metal1 [expr {$tie - 0.13}] [expr {$y - 0.145}] [expr {$tie + 0.13}] [expr {$ladder_track(VSS) + 0.16}]
+    square via1 $tie $ladder_track(VSS) 0.26
+    lappend channel_x(VSS) $tie
+
+    # risers between the bar's vias, clear of the taps coming down
+    set top s[expr {$bit + 1}]
+    set bottom [expr {$bit ? "s$bit" : "VSS"}]
+    set taken {}
+    foreach drop $drops {
+        lappend taken [lindex $drop 1]
+    }
+    foreach {net bar_y first} [list $top [expr {$y + $bar_offset}] 1 $bottom [expr {$y - $bar_offset}] 2] {
+        set chosen ""
+        for {set k $first} {$k < $switch_fingers} {incr k 2} {
+            set candidate [expr {$x + ($k - $switch_fingers / 2.0) * $strip_pitch}]
+            set free 1
+            foreach other $taken {
+                if {abs($other - $candidate) < $spine_pitch - 0.001} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                set chosen $candidate
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            error "kadro_res: no room for the riser of $net at switch $bit"
+        }
+        lappend taken $chosen
+        square via2 $chosen $bar_y 0.28
+        lappend risers [list $net $chosen $bar_y]
+    }
+}
+
+# switch channel: tracks on metal2, metal3 from the taps down and from the switches up
+foreach item [concat $drops $risers] {
+    lassign $item net x y
+    set track $ladder_track($net)
+    rect metal3 [expr {$x - $spine_width / 2}] [expr {min($y, $track) - 0.2}] [expr {$x + $spine_width / 2}] \
+        [expr {max($y, $track) + 0.2}]
+    square via2 $x $track 0.28
+    lappend channel_x($net) $x
+}
+foreach net $channel_nets {
+    set xs [lsort -real $channel_x($net)]
+    rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$ladder_track($net) - $track_width / 2}] \
+        [expr {[lindex $xs end] + 0.3}] [expr {$ladder_track($net) + $track_width / 2}]
+}
 
 # ports
 set index 0
 foreach net $ports {
     incr index
-    if {[info exists spine_x($net)]} {
+    if {[info exists port_at($net)]} {
+        lassign $port_at($net) x y layer
+    } elseif {[info exists spine_x($net)]} {
         set x $spine_x($net)
         set y [track_y $spine_high($net) $net]
         set layer metal3

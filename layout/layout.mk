@@ -7,7 +7,7 @@ PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout: build/layout/kadro_core.gds
 
 # magic stays at its prompt after an error in the script, so stdin is closed and the output is checked
-build/layout/kadro_core.gds: layout/kadro_core.tcl
+build/layout/kadro_core.gds: layout/kadro_core.tcl cells/kadro_res.spice
 	mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/kadro_core.log 2>&1

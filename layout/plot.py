@@ -10,7 +10,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot a layout with the kit's layer colours.")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--width", type=int, default=1200)
     arguments = parser.parse_args()
 
     view = lay.LayoutView()

@@ -27,14 +27,14 @@ name = "enumeration"
 no_liberty = "the enumeration is judged by [[spec]] rows on transistor benches, the wake rows with the qualifier cosimulated"
 
 [library]
-cells = ["kadro_ref", "kadro_mirror", "kadro_det", "kadro_switch", "kadro_cap", "kadro_latch"]
+cells = ["kadro_ref", "kadro_res", "kadro_mirror", "kadro_det", "kadro_switch", "kadro_cap", "kadro_latch"]
 schematic = "cells/{{cell}}.spice"
 
 # the drawn core, extracted
 [[cell]]
 name = "kadro_core"
 layout = "build/layout/kadro_core.gds"
-ports = "VDD VSS en vbp vbc vn ichg idet1 idet2 osc ref_ok"
+ports = "VDD VSS en vbp vbc vn ichg idet1 idet2 osc ref_ok trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7"
 
 [spice]
 options = "reltol=1e-4 method=gear"

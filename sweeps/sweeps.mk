@@ -1,13 +1,14 @@
 SWEEP_DIR  := build/sweeps
 SWEEP_JOBS ?= 8
 
-.PHONY: crossings mismatch wake-cases enumeration sweeps
+.PHONY: crossings mismatch wake-cases enumeration trim sweeps
 
 crossings: $(SWEEP_DIR)/crossings.recorded
 mismatch: $(SWEEP_DIR)/mismatch.recorded
 wake-cases: $(SWEEP_DIR)/wake_cases.recorded
 enumeration: $(SWEEP_DIR)/enumeration.recorded
-sweeps: crossings mismatch wake-cases enumeration
+trim: $(SWEEP_DIR)/trim.recorded
+sweeps: crossings mismatch wake-cases enumeration trim
 
 # the datasheet's columns: minimum, typical and maximum of each figure, and its misses
 $(SWEEP_DIR)/enumeration.recorded: RECORD_OPTIONS := --typical tt_27_1v8
