@@ -21,6 +21,7 @@ include rtl/cosim.mk
 include layout/layout.mk
 include flow/flow.mk
 include sweeps/sweeps.mk
+include sweeps/model_extremes.mk
 include plots/plots.mk
 
 # every configuration, each to its own verdict

@@ -1,4 +1,5 @@
 * KADRO period jitter, an estimate from .noise at the detector input
+.include trim_register.inc
 * ngspice has no periodic noise analysis, so the detector is held at its trip by a dc
 * input and its input-referred noise is integrated from half the oscillator frequency
 * up to the detector's unity-gain frequency. The ramp crosses vtrip once a half period,
@@ -12,6 +13,8 @@ ven en_b 0 0
 xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
 
 xref vdda 0 en vbp vbc vn ref_ok kadro_ref
+xres 0 vn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 kadro_res
+xtrim vdig 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim_register
 xmirror vdda 0 en vbp vbc vn ichg idet1 idet2 kadro_mirror
 
 * detector under test, its input held by a source at the trip

@@ -1,31 +1,52 @@
 `timescale 1ns / 1ps
 
 module kadro_model_freq_tb #(
-    parameter real VTRIP      = 0.0,
-    parameter real ICHARGE    = 0.0,
-    parameter real CRAMP      = 0.0,
-    parameter real SLOPE_LOW  = 0.0,
-    parameter real SLOPE_MID  = 0.0,
-    parameter real SLOPE_HIGH = 0.0,
-    parameter real DELAY_LOW  = 0.0,
-    parameter real DELAY_MID  = 0.0,
-    parameter real DELAY_HIGH = 0.0,
-    parameter real REF_START  = 0.0
+    parameter real R_OPEN        = 0.0 / 0.0,
+    parameter real R_BIT0        = 0.0 / 0.0,
+    parameter real R_BIT1        = 0.0 / 0.0,
+    parameter real R_BIT2        = 0.0 / 0.0,
+    parameter real R_BIT3        = 0.0 / 0.0,
+    parameter real R_BIT4        = 0.0 / 0.0,
+    parameter real R_BIT5        = 0.0 / 0.0,
+    parameter real R_BIT6        = 0.0 / 0.0,
+    parameter real R_BIT7        = 0.0 / 0.0,
+    parameter real VGS1_OPEN     = 0.0 / 0.0,
+    parameter real VGS1_SWING    = 0.0 / 0.0,
+    parameter real VTRIP_OPEN    = 0.0 / 0.0,
+    parameter real MIRROR        = 0.0 / 0.0,
+    parameter real CRAMP         = 0.0 / 0.0,
+    parameter real SLOPE_LOW     = 0.0 / 0.0,
+    parameter real SLOPE_MID     = 0.0 / 0.0,
+    parameter real SLOPE_HIGH    = 0.0 / 0.0,
+    parameter real STEP_LOW      = 0.0 / 0.0,
+    parameter real STEP_MID      = 0.0 / 0.0,
+    parameter real STEP_HIGH     = 0.0 / 0.0,
+    parameter real DELAY_LOW     = 0.0 / 0.0,
+    parameter real DELAY_MID     = 0.0 / 0.0,
+    parameter real DELAY_HIGH    = 0.0 / 0.0,
+    parameter real REF_START     = 0.0 / 0.0,
+    parameter integer FIRST_CODE = -1,
+    parameter integer LAST_CODE  = -1
 );
 
     localparam real NS = 1.0e9;
-    localparam integer SETTLE_CYCLES = 3;
-    localparam integer CYCLES = 20;
+    localparam integer SETTLE_CYCLES = 2;
+    localparam integer CYCLES = 5;
 
     logic VDDA = 1'b1;
     logic VSSA = 1'b0;
     logic en = 1'b0;
+    logic [7:0] trim;
     logic osc;
     logic ref_ok;
 
     kadro_model #(
-        .VTRIP(VTRIP), .ICHARGE(ICHARGE), .CRAMP(CRAMP),
+        .R_OPEN(R_OPEN), .R_BIT0(R_BIT0), .R_BIT1(R_BIT1), .R_BIT2(R_BIT2), .R_BIT3(R_BIT3),
+        .R_BIT4(R_BIT4), .R_BIT5(R_BIT5), .R_BIT6(R_BIT6), .R_BIT7(R_BIT7),
+        .VGS1_OPEN(VGS1_OPEN), .VGS1_SWING(VGS1_SWING), .VTRIP_OPEN(VTRIP_OPEN),
+        .MIRROR(MIRROR), .CRAMP(CRAMP),
         .SLOPE_LOW(SLOPE_LOW), .SLOPE_MID(SLOPE_MID), .SLOPE_HIGH(SLOPE_HIGH),
+        .STEP_LOW(STEP_LOW), .STEP_MID(STEP_MID), .STEP_HIGH(STEP_HIGH),
         .DELAY_LOW(DELAY_LOW), .DELAY_MID(DELAY_MID), .DELAY_HIGH(DELAY_HIGH),
         .REF_START(REF_START)
     ) model (.*);
@@ -33,37 +54,48 @@ module kadro_model_freq_tb #(
     real first_rise;
     real rise_at;
     real fall_at;
-    real high_total = 0.0;
-    real low_total = 0.0;
+    real high_total;
+    real low_total;
 
+    // Each code after the first is set just after a rising edge of osc, so the model changes
+    // its code in the middle of a ramp.
     initial begin
+        if (!(0 <= FIRST_CODE && FIRST_CODE <= LAST_CODE && LAST_CODE <= 255))
+            $fatal(1, "kadro_model_freq_tb: the codes run from %0d to %0d, not within 0 to 255", FIRST_CODE, LAST_CODE);
+        trim = FIRST_CODE;
         #100 en = 1'b1;
-        repeat (SETTLE_CYCLES) @(posedge osc);
-        first_rise = $realtime;
-        rise_at = first_rise;
 
-        // whole periods, rise to rise
-        repeat (CYCLES) begin
-            @(negedge osc);
-            fall_at = $realtime;
-            high_total = high_total + (fall_at - rise_at);
-            @(posedge osc);
-            rise_at = $realtime;
-            low_total = low_total + (rise_at - fall_at);
+        for (int code = FIRST_CODE; code <= LAST_CODE; code++) begin
+            trim = code;
+            repeat (SETTLE_CYCLES) @(posedge osc);
+            first_rise = $realtime;
+            rise_at = first_rise;
+            high_total = 0.0;
+            low_total = 0.0;
+
+            // whole periods, rise to rise
+            repeat (CYCLES) begin
+                @(negedge osc);
+                fall_at = $realtime;
+                high_total = high_total + (fall_at - rise_at);
+                @(posedge osc);
+                rise_at = $realtime;
+                low_total = low_total + (rise_at - fall_at);
+            end
+
+            $display("model_freq_hz_%0d = %.12g", code, CYCLES * NS / (rise_at - first_rise));
+            $display("model_half_high_s_%0d = %.12g", code, high_total / CYCLES / NS);
+            $display("model_half_low_s_%0d = %.12g", code, low_total / CYCLES / NS);
         end
-
-        $display("model_freq_hz = %.9g", CYCLES * NS / (rise_at - first_rise));
-        $display("model_half_high_s = %.9g", high_total / CYCLES / NS);
-        $display("model_half_low_s = %.9g", low_total / CYCLES / NS);
         $finish;
     end
 
-    // The limit counts periods of the model's own equation: twice the run it should take.
+    // The limit counts periods at code 0, the slowest: twice the run they should take.
     initial begin
         #1;
-        #(2.0 * (REF_START + (SETTLE_CYCLES + CYCLES + 1) * 2.0 * model.HALF_PERIOD) * NS);
-        $fatal(1, "kadro_model_freq_tb: osc made fewer than %0d periods in twice the time they should take",
-               SETTLE_CYCLES + CYCLES);
+        #(2.0 * (REF_START + (LAST_CODE - FIRST_CODE + 1) * (SETTLE_CYCLES + CYCLES + 1) * 2.0 * model.HALF_PERIOD) * NS);
+        $fatal(1, "kadro_model_freq_tb: osc made fewer periods than codes %0d to %0d need in twice the time they should take",
+               FIRST_CODE, LAST_CODE);
     end
 
 endmodule

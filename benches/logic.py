@@ -4,16 +4,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from kadro.blocks import default_trim_code
 from kadro.errors import MeasureError
-from kadro.model_sim import run_model
+from kadro.model_sim import MODEL_PARAMETERS, run_model
 
 ROOT = Path(__file__).resolve().parents[1]
 QUALIFIER = ROOT / "rtl/kadro_qual.sv"
 MODEL = ROOT / "model/kadro_model.sv"
 LOGIC_BENCH = ROOT / "benches/kadro_logic_tb.sv"
 RESET_BENCH = ROOT / "benches/kadro_reset_tb.sv"
-PARAMETERS = ("VTRIP", "ICHARGE", "CRAMP", "SLOPE_LOW", "SLOPE_MID", "SLOPE_HIGH",
-              "DELAY_LOW", "DELAY_MID", "DELAY_HIGH", "REF_START")
 
 
 def fail(message):
@@ -28,14 +27,16 @@ def count(figures, name, source):
     return int(value)
 
 
-def logic_figures(folder, parameters, qualifier=QUALIFIER):
+def logic_figures(folder, parameters, qualifier=QUALIFIER, bench=LOGIC_BENCH):
     folder = Path(folder)
-    missing = [name for name in PARAMETERS if name not in parameters]
+    missing = [name for name in MODEL_PARAMETERS if name not in parameters]
     if missing:
         raise MeasureError(f"the block runs give no {', '.join(missing)}")
-    model_parameters = {name: parameters[name] for name in PARAMETERS}
+    model_parameters = {name: parameters[name] for name in MODEL_PARAMETERS}
 
-    logic = run_model(folder / "logic", LOGIC_BENCH, [qualifier, MODEL], model_parameters,
+    # the macro runs at the reset value of the trim register
+    model_parameters["TRIM"] = default_trim_code()
+    logic = run_model(folder / "logic", bench, [qualifier, MODEL], model_parameters,
                       "kadro_logic_tb", ["failures", "checks"])
     reset = run_model(folder / "reset", RESET_BENCH, [qualifier], {},
                       "kadro_reset_tb", ["unknown_outputs", "checks"])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kadro.blocks import kit_cells, simulate, subcircuit
+from kadro.blocks import default_trim_code, kit_cells, simulate, subcircuit, trim_pins, trim_register
 from kadro.errors import MeasureError
 from kadro.loop import loop_figures
 from kadro.wrdata import read_wrdata
@@ -44,14 +44,16 @@ def broken_reference(text):
     return "\n".join(lines), gate
 
 
-def deck(header, cells, reference, gate):
+def deck(header, cells, reference, gate, code):
     return f"""* kadro reference loop gain
 .include {header}
-{kit_cells(INVERTER)}
+{kit_cells(INVERTER, "sky130_fd_sc_hd__buf_1")}
 {subcircuit(cells, "kadro_mirror")}
+{subcircuit(cells, "kadro_res")}
 {reference}
 
 vsupply vdd 0 {{vdd}}
+vdigital vdig 0 {{vccd}}
 ven en_src 0 {{vdd}}
 xen1 en_src 0 0 vdd vdd en_n {INVERTER}
 xen2 en_n 0 0 vdd vdd en {INVERTER}
@@ -59,6 +61,8 @@ vloop loop_in 0 dc 0 ac 1
 
 xref vdd 0 en vbp vbc vn ref_ok loop_in kadro_ref_loop
 xmir vdd 0 en vbp vbc vn ichg idet1 idet2 kadro_mirror
+xres 0 vn {trim_pins()} kadro_res
+{trim_register(code)}
 xlc ichg ichg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl1 idet1 idet1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl2 idet2 idet2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -98,7 +102,8 @@ def main():
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
         reference, gate = broken_reference(cells)
-        log = simulate(folder, "loop", deck(os.environ["SIGNOFF_HEADER"], cells, reference, gate)).read_text()
+        log = simulate(folder, "loop", deck(os.environ["SIGNOFF_HEADER"], cells, reference, gate,
+                                            default_trim_code())).read_text()
     except MeasureError as error:
         fail(str(error))
 

@@ -4,18 +4,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kadro.blocks import block_runs, delay_at, oscillator_deck, simulate
+from kadro.blocks import block_runs, oscillator_deck, simulate
 from kadro.errors import MeasureError
-from kadro.model_sim import model_frequency
+from kadro.model_sim import CODES, model_frequencies, nearest_code
 from kadro.post import settled_frequency
 
 OSC_STOP = 81e-6
 OSC_SETTLE = 10e-6
+TARGET = 100e3
 
 
-def transistor_frequency(folder, header, netlist, supply):
-    simulate(folder, "osc", oscillator_deck(header, netlist, OSC_STOP))
-    return settled_frequency(folder, "osc.txt", "v(osc)", OSC_SETTLE, supply / 2, OSC_STOP) * 1e3
+def transistor_frequency(folder, header, netlist, supply, code):
+    name = f"osc_{code}"
+    simulate(folder, name, oscillator_deck(header, netlist, OSC_STOP, code, f"{name}.txt"))
+    return settled_frequency(folder, f"{name}.txt", "v(osc)", OSC_SETTLE, supply / 2, OSC_STOP) * 1e3
+
+
+def error_pct(modelled, measured):
+    return 100 * abs(modelled - measured) / measured
 
 
 def main():
@@ -23,34 +29,32 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     supply = float(os.environ["SIGNOFF_VDD"])
     try:
-        parameters, bias = block_runs(folder, header, netlist)
-        modelled = model_frequency(folder, parameters)
-        measured = transistor_frequency(folder, header, netlist, supply)
+        parameters, figures = block_runs(folder, header, netlist)
+        default = figures["trim_default"]
+
+        # the model over every code, and the trimmed code it gives
+        modelled = model_frequencies(folder, parameters, 0, CODES - 1)
+        trimmed = nearest_code(modelled, TARGET)
+
+        measured = {code: transistor_frequency(folder, header, netlist, supply, code) for code in {default, trimmed}}
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
 
-    slope = parameters["ICHARGE"] / parameters["CRAMP"]
-    slopes = [parameters[f"SLOPE_{name}"] for name in ("LOW", "MID", "HIGH")]
-    delays = [parameters[f"DELAY_{name}"] for name in ("LOW", "MID", "HIGH")]
-    figures = {
-        "freq_error_pct": 100 * abs(modelled - measured) / measured,
-        "model_freq_khz": modelled / 1e3,
-        "tran_freq_khz": measured / 1e3,
-        "vtrip_v": parameters["VTRIP"],
-        "vgs1_v": bias["vgs1"],
-        "vtrip_offset_mv": 1e3 * (parameters["VTRIP"] - bias["vgs1"]),
-        "icharge_ua": parameters["ICHARGE"] * 1e6,
-        "cramp_pf": parameters["CRAMP"] * 1e12,
-        "slope_v_per_us": slope * 1e-6,
-        "delay_ns": delay_at(slopes, delays, slope) * 1e9,
-        "ref_start_us": parameters["REF_START"] * 1e6,
+    results = {
+        "freq_error_pct": error_pct(modelled[default], measured[default]),
+        "model_freq_khz": modelled[default] / 1e3,
+        "tran_freq_khz": measured[default] / 1e3,
+        "trim_code": trimmed,
+        "trim_freq_error_pct": error_pct(modelled[trimmed], measured[trimmed]),
+        "trim_model_freq_khz": modelled[trimmed] / 1e3,
+        "trim_tran_freq_khz": measured[trimmed] / 1e3,
+        "model_code0_khz": modelled[0] / 1e3,
+        "model_code255_khz": modelled[CODES - 1] / 1e3,
+        **figures,
     }
-    for name, slope_value, delay in zip(("low", "mid", "high"), slopes, delays):
-        figures[f"slope_{name}_v_per_us"] = slope_value * 1e-6
-        figures[f"delay_{name}_ns"] = delay * 1e9
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 * kadro reference start-up and headroom
+.include trim_register.inc
 
 * one case: reference and mirror on their own supply, ref_ok into a kit inverter
 * Each output sinks into a diode drawn like N1, which sits where the ramp and the detector bias settle.
@@ -7,6 +8,8 @@ vmeter sup vdd 0
 xdrive1 en_src 0 0 sup sup en_n sky130_fd_sc_hd__inv_1
 xdrive2 en_n 0 0 sup sup en sky130_fd_sc_hd__inv_1
 xref vdd 0 en vbp vbc vn ok kadro_ref
+xres 0 vn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 kadro_res
+xtrim sup 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim_register
 xmir vdd 0 en vbp vbc vn ichg idet1 idet2 kadro_mirror
 vichg ichg load_ichg 0
 xlc load_ichg load_ichg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -186,3 +186,50 @@ Bias block run slowed by the latch
    a DC sweep. The latch's two stable states made ngspice step gmin at
    most points, and the run took 88 s at tt. The DC runs now leave the
    latch out, since its load only acts in the ramp runs, where it stays.
+
+Ladder bench that lost its vectors
+   The first ladder bench stepped the code in a control loop with ``alter``
+   and ``op``. Each ``op`` opens a new plot, so the vector that collected R
+   was out of reach at the second code and the run stopped. The bench now
+   decodes the code from one swept source with a behavioural source on
+   each gate, and a single ``dc`` sweep gives all 256 codes.
+
+Code-step deck that lost its step times
+   The code-step deck computed the bit levels and the step times with
+   ``let`` and used them after the next ``tran``, which had opened a plot
+   of its own. The deck keeps them in plain variables (``set``), which
+   outlive the plot. Its first pass ran 40 us, which at ss_cold ends
+   before the fourth rising edge, and now runs 50 us.
+
+Code step that cuts a phase
+   Stepping the code from the default to all zeros in the middle of a high
+   phase gives a phase of 38.4% (ff_hot) to 40.6% (ss_cold) of the new
+   period, against 40%. The charge current follows R only as vbp settles,
+   and vbp carries about 20 pF of mirror gates on 1/gm of P1, a time
+   constant of about 2.5 us, so the phase that holds the step stays near
+   the old half period. A quarter of the compensation did not move it, and
+   a quarter of P1's area met 40% at the cost of twice the part-to-part
+   sigma of Ic. The row stays open in ``signoff/pending``.
+
+Via cut lost off the grid
+   A via square centred off the 5 nm grid had both edges rounded inwards.
+   Magic kept the via but wrote no cut into the GDS, and LVS found s8 open.
+   The layout script snaps a square's corner, not its centre.
+
+Via1 on a transistor's contact strip
+   A 0.26 um via1 on the generator's 0.23 um source and drain strips fails
+   Magic's via.5a. A 0.26 by 0.32 um metal1 patch lies under each strip
+   via, and a 0.32 by 0.26 um one under the gate via.
+
+Switch fingers left apart
+   At l=0.15 with several fingers, the generator alternates the gate
+   contacts top and bottom whatever ``topc`` says, and joins no fingers.
+   The switches strap their even and odd strips on metal2 bars and join the
+   gates with a metal1 loop round the side.
+
+A ladder section one unit short passes LVS
+   LVS merges the series units of a section and accepts sizes within 1%,
+   so a bit-7 tap one unit off (127 units for 128) would match. The layout
+   script reads the units of each section from the netlist and stops when
+   a section does not hold 2^k units. The units of each section in the
+   first extraction of the ladder were counted from its netlist.

@@ -12,10 +12,20 @@ FREQUENCY_BENCH = ROOT / "benches/kadro_model_freq_tb.sv"
 MODEL = ROOT / "model/kadro_model.sv"
 SIMULATION_TIMEOUT_S = 600
 
+MODEL_PARAMETERS = (
+    "R_OPEN", "R_BIT0", "R_BIT1", "R_BIT2", "R_BIT3", "R_BIT4", "R_BIT5", "R_BIT6", "R_BIT7",
+    "VGS1_OPEN", "VGS1_SWING", "VTRIP_OPEN", "MIRROR", "CRAMP",
+    "SLOPE_LOW", "SLOPE_MID", "SLOPE_HIGH", "STEP_LOW", "STEP_MID", "STEP_HIGH",
+    "DELAY_LOW", "DELAY_MID", "DELAY_HIGH", "REF_START",
+)
+CODES = 256
+
 
 def parameter_text(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise MeasureError(f"parameter {name} is {value!r}, not a finite number")
+    if isinstance(value, numbers.Integral):
+        return str(int(value))
     return repr(float(value))
 
 
@@ -69,7 +79,22 @@ def run_model(folder, bench, sources, parameters, top, figures=()):
     return read_figures(text, figures, str(log))
 
 
-def model_frequency(folder, parameters):
-    """The model's frequency in Hz over whole settled periods."""
-    figures = run_model(folder, FREQUENCY_BENCH, [MODEL], parameters, "kadro_model_freq_tb", ["model_freq_hz"])
-    return figures["model_freq_hz"]
+def model_frequencies(folder, parameters, first, last):
+    """The model's frequency in Hz over whole settled periods at each code from first to last, in one run."""
+    if not 0 <= first <= last < CODES:
+        raise MeasureError(f"codes {first} to {last} do not lie within 0 to {CODES - 1}")
+    codes = range(first, last + 1)
+    figures = run_model(folder, FREQUENCY_BENCH, [MODEL], {**parameters, "FIRST_CODE": first, "LAST_CODE": last},
+                        "kadro_model_freq_tb", [f"model_freq_hz_{code}" for code in codes])
+    return {code: figures[f"model_freq_hz_{code}"] for code in codes}
+
+
+def model_frequency(folder, parameters, code):
+    return model_frequencies(folder, parameters, code, code)[code]
+
+
+def nearest_code(frequencies, target):
+    """The code whose frequency lies nearest target; of two equally near, the lower code."""
+    if not frequencies:
+        raise MeasureError("no frequency to choose a code from")
+    return min(frequencies, key=lambda code: (abs(frequencies[code] - target), code))

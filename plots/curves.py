@@ -2,7 +2,7 @@
 """Usage: curves.py CONFIG RUN_FOLDER OUTPUT_FOLDER
 
 Draws the datasheet's curves from a signoff run of plots/curves.toml:
-waves.png, freq.png and wake.png."""
+waves.png, freq.png, code.png and wake.png."""
 import argparse
 import csv
 import math
@@ -23,7 +23,7 @@ TYPICAL = "tt"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 WAVES = ["v(xdut.xcore.c1)", "v(xdut.xcore.c2)", "v(xdut.xcore.trip1)", "v(xdut.xcore.trip2)", "v(osc)"]
 WAKE = ["v(pd)", "v(osc)", "v(ready)", "v(clk)"]
-SWEEPS = {"freq_vdd": "vdd", "freq_temp": "temp"}
+SWEEPS = {"freq_vdd": "vdd", "freq_temp": "temp", "freq_code": "trim_code"}
 
 
 class CurveError(Exception):
@@ -165,6 +165,20 @@ def draw(data, output):
     axes[0].legend(loc="upper left", bbox_to_anchor=(0.01, 0.8), fontsize=8)
     figure.suptitle("kadro_osc frequency at the locked corners, extracted core; dashed: 75 and 125 kHz", fontsize=10)
     save(figure, "freq.png")
+
+    # frequency against trim code
+    figure, axis = plt.subplots(figsize=(8, 3.6), constrained_layout=True)
+    for corner in CORNERS:
+        codes, frequency = data["freq"]["freq_code"][corner]
+        axis.plot(codes, frequency, marker="o", markersize=3, linewidth=1.2, label=corner)
+    axis.axhline(100, color="0.4", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("frequency (kHz)")
+    axis.set_xlim(0, 255)
+    axis.legend(loc="upper left", fontsize=8)
+    figure.suptitle("kadro_osc frequency against trim code at the locked corners, extracted core; dashed: 100 kHz",
+                    fontsize=10)
+    save(figure, "code.png")
 
     # wake-up sequence
     time, columns = data["wake"]

@@ -10,10 +10,13 @@ from kadro.errors import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests/faults/qualifier_ready_at_once.patch"
 
-# 0.6 V at 0.12 V/us trips in 5 us, so the period is 10.2 us
+# 0.6 V across 1.2 Mohm fills 5 pF at 0.1 V/us from 10 mV to 0.51 V in 5 us, whatever the code,
+# so the period is 10.2 us
 KNOWN = {
-    "VTRIP": 0.6, "ICHARGE": 0.6e-6, "CRAMP": 5e-12,
+    "R_OPEN": 1.2e6, **{f"R_BIT{bit}": 1e-6 for bit in range(8)},
+    "VGS1_OPEN": 0.6, "VGS1_SWING": 0.05, "VTRIP_OPEN": 0.51, "MIRROR": 1.0, "CRAMP": 5e-12,
     "SLOPE_LOW": 0.6e5, "SLOPE_MID": 1.2e5, "SLOPE_HIGH": 2.4e5,
+    "STEP_LOW": 10e-3, "STEP_MID": 10e-3, "STEP_HIGH": 10e-3,
     "DELAY_LOW": 100e-9, "DELAY_MID": 100e-9, "DELAY_HIGH": 100e-9,
     "REF_START": 2e-6,
 }

@@ -154,11 +154,13 @@ def test_post_osc_needs_the_stop_time(case, log, words):
     assert_refused(run_post("post_osc.py", case, "--settle-us", "20"), words)
 
 
-def test_post_supply(case):
-    write_oscillator(case / "low.txt", 98e3, 0.5, high=1.62, seed=2)
-    write_oscillator(case / "high.txt", 100e3, 0.5, high=1.98, seed=3)
+@pytest.mark.parametrize("low, high", [(98e3, 100e3), (100e3, 98e3)])
+def test_post_supply(case, low, high):
+    write_oscillator(case / "low.txt", low, 0.5, high=1.62, seed=2)
+    write_oscillator(case / "high.txt", high, 0.5, high=1.98, seed=3)
     found = figures(run_post("post_supply.py", case))
-    assert found == pytest.approx({"freq_low_khz": 98, "freq_high_khz": 100, "freq_change_pct": 100 * 2 / 98}, rel=1e-5)
+    assert found == pytest.approx({"freq_low_khz": low / 1e3, "freq_high_khz": high / 1e3, "freq_min_khz": 98,
+                                   "freq_max_khz": 100, "freq_change_pct": 100 * 2 / 98}, rel=1e-5)
 
 
 @pytest.mark.parametrize("broken", ["low.txt", "high.txt"])
