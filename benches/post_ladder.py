@@ -1,31 +1,20 @@
 #!/usr/bin/env python3
 """Usage: post_ladder.py [--dir DIR] [--file ladder.txt] [--default CODE]"""
-import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kadro import post
-from kadro.errors import MeasureError
+from kadro.blocks import default_trim_code
 from kadro.ladder import ladder_figures
 from kadro.wrdata import read_wrdata
-
-
-def default_code(given):
-    if given is not None:
-        return given
-    found = re.findall(r"(?m)^\.param trim_code=(\d+)\s*$", (ROOT / "benches/trim_register.inc").read_text())
-    if len(found) != 1:
-        raise MeasureError("benches/trim_register.inc does not give trim_code once")
-    return int(found[0])
 
 
 def measure(arguments):
     table = read_wrdata(post.input_path(arguments.dir, arguments.file), scale="v-sweep")
     figures = ladder_figures(table.scale, table.column("resistance"))
-    code = default_code(arguments.default)
+    code = default_trim_code() if arguments.default is None else arguments.default
     return {
         "step_min": figures.step_min,
         "step_max": figures.step_max,

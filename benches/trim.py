@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kadro import post
-from kadro.blocks import kit_cells, simulate
+from kadro.blocks import oscillator_deck, simulate
 from kadro.errors import MeasureError
-from kadro.trim import BITS, successive_approximation, worst_error_pct
+from kadro.trim import successive_approximation, worst_error_pct
 
 TARGET = 100e3
 TRIM_TEMP = 27
@@ -23,54 +23,9 @@ STOP = 81e-6
 SETTLE = 10e-6
 
 
-def oscillator_deck(header, netlist, code, runs):
-    """kadro_osc at one code; each run is (temperature, supply, record) and both supplies follow it."""
-    bits = "\n".join(f"vbit{bit} bit{bit} 0 {{vccd * {code >> bit & 1}}}\n"
-                     f"xbit{bit} bit{bit} 0 0 vdig vdig trim{bit} sky130_fd_sc_hd__buf_1" for bit in range(BITS))
-    trims = " ".join(f"trim{bit}" for bit in range(BITS))
-    steps = []
-    for temperature, supply, record in runs:
-        steps.append(f"""option temp={temperature:g}
-alter vdda dc={supply:g}
-alter vdig dc={supply:g}
-alter @ven[pwl] = [ 0 {supply:g} 1u {supply:g} 1.001u 0 ]
-tran 20n {STOP * 1e6:g}u 0 20n
-wrdata {record} v(osc)""")
-    newline = "\n"
-    return f"""* kadro_osc at trim code {code}
-.include {header}
-.include {netlist}
-.include {ROOT / "cells/kadro_osc.spice"}
-{kit_cells("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1")}
-
-vdda vdda 0 {{vdd}}
-vdig vdig 0 {{vccd}}
-ven en_b 0 pwl(0 {{vccd}} 1u {{vccd}} 1.001u 0)
-xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
-
-* trim register, one kit buffer a bit
-{bits}
-
-xdut vdda 0 en osc ref_ok {trims} kadro_osc
-xload osc 0 0 vdig vdig osc_out sky130_fd_sc_hd__buf_1
-croute osc_out 0 20f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-save v(osc)
-{newline.join(steps)}
-quit
-.endc
-.end
-"""
-
-
 def frequencies(folder, header, netlist, code, points, name):
     runs = [(temperature, supply, f"{name}_{index}.txt") for index, (temperature, supply) in enumerate(points)]
-    simulate(folder, name, oscillator_deck(header, netlist, code, runs))
+    simulate(folder, name, oscillator_deck(header, netlist, STOP, code, points=runs))
     return [post.settled_frequency(folder, record, "v(osc)", SETTLE, supply / 2, STOP) * 1e3
             for (_, supply, record) in runs]
 

@@ -382,7 +382,19 @@ quit
 """
 
 
-def oscillator_deck(header, netlist, stop, code, record="osc.txt"):
+def oscillator_deck(header, netlist, stop, code, record="osc.txt", points=None):
+    """kadro_osc at one code: one run at the corner into record, or one run at each (temperature, supply,
+    record) of points, with both supplies following the point."""
+    if points is None:
+        runs = [f"tran 20n {stop * 1e6:.6g}u 0 20n\nwrdata {record} v(osc)"]
+    else:
+        runs = [f"""option temp={temperature:g}
+alter vdda dc={supply:g}
+alter vdig dc={supply:g}
+alter @ven[pwl] = [ 0 {supply:g} 1u {supply:g} 1.001u 0 ]
+tran 20n {stop * 1e6:.6g}u 0 20n
+wrdata {name} v(osc)""" for temperature, supply, name in points]
+    newline = "\n"
     return f"""* kadro oscillator, transistors, at trim code {code}
 .include {header}
 .include {netlist}
@@ -400,12 +412,11 @@ croute osc_out 0 20f
 
 .control
 set num_threads=1
-save v(osc)
-tran 20n {stop * 1e6:.6g}u 0 20n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata {record} v(osc)
+save v(osc)
+{newline.join(runs)}
 quit
 .endc
 .end
