@@ -6,7 +6,9 @@ specification and the plan. The table keeps each fault that they showed,
 with the case that fails, the fix taken into the plan or the circuit, and the
 test or run that covers it. Rows 1 to 11 come from the first review of the
 plan, row 12 from a second one, and rows 13 to 22 from a review of the first
-transistor-level circuit. A run named here is a bench of
+transistor-level circuit. Rows 29 to 33 come from the review of the plan for
+the resistor trim, rows 34 to 39 from a review of the built specification,
+and rows 23 to 28 and 40 were found on the way. A run named here is a bench of
 ``signoff/kadro.toml`` at tt, ss_cold and ff_hot, with kadro_core extracted
 from its layout and the mirror from its schematic, unless the row says
 otherwise. Benches that run kadro_ref alone (startup, loop, jitter) use its
@@ -291,7 +293,7 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
        brings from the other capacitor, which T/2 = Cramp Vtrip / Ic + td
        leaves out.
      - low
-     - None, inside the 2% of model_match.
+     - None at first, inside the 2% of model_match. Repaired with row 36.
      - the model bench at tt, ss_cold and ff_hot.
    * - 28
      - The logic bench cannot reach the qualifier's own clear of the count
@@ -301,3 +303,131 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
      - The qualifier's own testbench holds ref_ok high and covers that path.
      - ``make test``: tests/qualifier/kadro_qual_wake_tb.sv, which also
        fails on a planted copy of the old clear.
+   * - 29
+     - Ladder steps break their limit at the major carries. With switches
+       at 0.2 of a step, the 63 to 64 carry closes six switches and opens
+       one, a step of about 1.9 steps, and 0.35 um units carry about 0.3
+       step of sigma there.
+     - high
+     - Every switch is 40/0.15, under 40 ohm at ss, -40 C with its source
+       at 0.3 V, so the six switches that the 127 to 128 carry adds stay
+       under a tenth of a step. The 255 equal units are 1.41/9.9 (about
+       0.7% sigma each), drawn in one array with dummies.
+     - The ladder bench at every corner over ten samples holds
+       ladder_step_min (at least 0.5) and ladder_step_max (at most 1.5).
+       The planted ``ladder_bits_swapped.patch`` gives a step of 65 and
+       fails ladder_step_max.
+   * - 30
+     - No code can be loaded before the first wake, and the pin polarity
+       contradicted R(code).
+     - medium
+     - A trim pin is its switch's gate, a high bit shorts its section and
+       the frequency rises with the code. The default code, 142, is the
+       trim register's reset value and every untrimmed row is judged at
+       it. The code may change while the macro runs.
+     - The code-step bench at every corner: ref_ok stays high
+       (codestep_ref_ok). The shortest phase (codestep_min_phase) is
+       38.4 to 40.6% of the new period against 40%, and stays in
+       ``signoff/pending`` after three attempts (``failures.rst``, "Code
+       step that cuts a phase").
+   * - 31
+     - A regenerative detector had no release.
+     - high
+     - No regenerative stage was added. The detector is unchanged, and is
+       judged on the untrimmed window, the supply change and the drift.
+     - None needed while the detector has no such stage.
+   * - 32
+     - Clears gated by osc low race its rising edge. ref_ok falling, or pd
+       from an unclocked source, a gate delay before osc rises could leave
+       ready metastable or let it fall after osc rises.
+     - high
+     - ready is a flop on the falling edge of osc with rst_n as its only
+       clear. ref_ok low clears the count at once and reaches ready only
+       through that sample. A stopped oscillator holds ready, and with it
+       osc_en, until rst_n, as the datasheet states.
+     - ``tests/qualifier/kadro_qual_ref_ok_tb.sv`` (ref_ok dips in each
+       phase, osc stopped high and low), which fails the planted
+       ``ref_ok_clears_ready_at_once.patch``; ``make pd-sweep`` on the
+       flow's netlist.
+   * - 33
+     - The trim limits were unreachable or inconsistent. Successive
+       approximation keeps the last code on one side of 100 kHz, and a 27 C
+       trim leaves the temperature drift.
+     - high
+     - Eight bits, then the neighbouring code, keeping the nearer. The
+       error over temperature is printed and recorded, not held. The
+       untrimmed enumeration misses stay printed with the passive-spread
+       analysis.
+     - The trim bench at every corner holds trim_error (0.5%) and
+       trim_supply (1%). ``make trim`` trims the 15 process and passive
+       corners and ten samples at both ends of the range.
+   * - 34
+     - A ref_ok dip cuts a clk pulse. ref_ok low for 300 ns, 30% into a clk
+       high phase with osc running on, cleared the ready latch at once and
+       left a pulse of 15% of the period.
+     - high
+     - As row 32.
+     - As row 32; the logic bench also drops ref_ok alone twice while osc
+       runs, with every check on.
+   * - 35
+     - The setup row showed borrowing, not margin. flow_setup read 0 ns,
+       the ready latch borrowing behind a false path.
+     - medium
+     - ready is a flop, so the false path is gone. rst_n and ref_ok are
+       false paths from their ports in the SDC, with the reason. The
+       period, 5 us, comes from 187.4 kHz at code 255 at fs, 1.62 V,
+       -40 C with low passives, and the config states that hold is timed at
+       1.95 V while VCCD reaches 1.98 V.
+     - The flow bench: no violation, setup slack 1497 ns, hold slack
+       0.234 ns.
+   * - 36
+     - The model's slope came from an ideal source, so the mirror's output
+       and the start step that the ichg node gives a fresh ramp were
+       missing (2.86% at fs, 1.62 V, -40 C with low passives), and four
+       parameters never acted.
+     - medium
+     - The slope, the start step and the delay come from the macro itself
+       at codes 0, 142 and 255, the start step is in the half period, the
+       delay is taken at the running slope, and R(code) and Vgs1(code)
+       come from the ladder run biased by the reference.
+     - The model bench at every corner (model_match, and model_trim_match
+       at the code that the model trims to); ``make model-extremes``:
+       0.038% and 0.028% at the two frequency extremes of the enumeration.
+   * - 37
+     - At ff, 85 C with low passives the frequency is highest at 1.62 V, and
+       no row looked there.
+     - medium
+     - The default code is set for that point and for freq_mismatch.
+     - supply_window_min and supply_window_max at every corner, and
+       supply_window_max_mismatch over ten samples at ff_hot (124.72 kHz
+       at worst).
+   * - 38
+     - The documents overstated. The datasheet opened with "without a
+       trim" and "stops it at 23 nA", and the README wrote "met" where
+       signoff writes "met on the schematic".
+     - low
+     - The datasheet's opening gives the untrimmed window and the
+       power-down current over the enumeration. The README explains why
+       signoff writes "on the schematic": the mirror is not drawn.
+     - The datasheet and the README, against ``signoff/pending`` and
+       ``runs/enumeration.rst``.
+   * - 39
+     - The delay estimate of Relaxation Oscillators, section 1.3.1,
+       eq. (30), with a 25 fF detector node gives 2.0% of the period, and
+       the extracted core measures about three times that.
+     - record
+     - None. The detector's net pull-down current is zero at its trip, so
+       its drain, about 55 fF with the cascodes' drains, moves only as the
+       ramp overdrives it. The datasheet gives both at each corner.
+     - The model bench's delay at the running slope at each corner.
+   * - 40
+     - At fs, -40 C, 1.62 V with low passives, a DC sweep of the reference
+       over the codes lands near codes 224 to 248 on a second state with
+       gate2 at VDD and vbp near vn.
+     - low
+     - None in the circuit. Started from power-down the reference leaves
+       the state: the macro runs at 175.7 kHz at code 236 there, and wakes
+       with ready in 23.7 us. The model's ladder run sweeps both ways and
+       keeps points where N2 is saturated.
+     - ``signoff sim sweeps/enumeration.toml osc`` and ``wake`` at that
+       point with trim_code 236.

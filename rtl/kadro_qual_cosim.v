@@ -9,8 +9,6 @@ module kadro_qual_cosim (
     wire clk;
     wire ready;
 
-    // the outputs go through their own nets, because a ready latch inlined
-    // onto a bit of digital_out draws a false NOLATCH from the linter.
     kadro_qual qual (
         .rst_n  (digital_in[3]),
         .pd     (digital_in[2]),

@@ -12,7 +12,9 @@ HEAD = """\
 # The production trim at 27 C and 1.8 V at every process and passive corner,
 # run outside CI by `make trim`. Each trimmed code also runs at every
 # temperature and supply of the operating range, which is printed and
-# recorded; 10 mismatch samples are trimmed at both ends of the range.
+# recorded as a stretch row, since a 27 C trim leaves the temperature
+# coefficient as it is; 10 mismatch samples are trimmed at both ends of the
+# range.
 kind = "models"
 kit = "sky130"
 name = "trim"
@@ -52,6 +54,22 @@ figure = "trim.supply_error_pct"
 max = 1
 unit = "%"
 about = "Trimmed frequency against 100 kHz at 1.62, 1.8 and 1.98 V, 27 C, worst of the three"
+
+[[spec]]
+name = "trim_code"
+figure = "trim.code"
+min = 0
+max = 255
+about = "Code chosen by the trim, recorded"
+
+[[spec]]
+name = "trim_range"
+figure = "trim.range_error_pct"
+min = -1
+max = 1
+unit = "%"
+about = "Trimmed frequency against 100 kHz over -40 to 85 C and 1.62 to 1.98 V, worst of the nine points, with its sign"
+stretch = true
 
 [[spec]]
 name = "trim_error_mismatch"
