@@ -51,7 +51,7 @@ def run_model(folder, bench, sources, parameters, top, figures=()):
     binary = folder / f"{top}.vvp"
     log = folder / f"{top}.log"
 
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)]
+    command = ["iverilog", "-g2012", "-I", str(MODEL.parent), "-s", top, "-o", str(binary)]
     for name, value in parameters.items():
         command += ["-P", f"{top}.{name}={parameter_text(name, value)}"]
     command += [str(Path(bench).resolve()), *(str(Path(source).resolve()) for source in sources)]

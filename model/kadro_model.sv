@@ -1,31 +1,9 @@
 `timescale 1ns / 1ps
 
+`include "kadro_model_parameters.svh"
+
 module kadro_model #(
-    // every parameter is NaN, so unset, until the block runs give it
-    parameter real R_OPEN     = 0.0 / 0.0,
-    parameter real R_BIT0     = 0.0 / 0.0,
-    parameter real R_BIT1     = 0.0 / 0.0,
-    parameter real R_BIT2     = 0.0 / 0.0,
-    parameter real R_BIT3     = 0.0 / 0.0,
-    parameter real R_BIT4     = 0.0 / 0.0,
-    parameter real R_BIT5     = 0.0 / 0.0,
-    parameter real R_BIT6     = 0.0 / 0.0,
-    parameter real R_BIT7     = 0.0 / 0.0,
-    parameter real VGS1_OPEN  = 0.0 / 0.0,
-    parameter real VGS1_SWING = 0.0 / 0.0,
-    parameter real VTRIP_OPEN = 0.0 / 0.0,
-    parameter real MIRROR     = 0.0 / 0.0,
-    parameter real CRAMP      = 0.0 / 0.0,
-    parameter real SLOPE_LOW  = 0.0 / 0.0,
-    parameter real SLOPE_MID  = 0.0 / 0.0,
-    parameter real SLOPE_HIGH = 0.0 / 0.0,
-    parameter real STEP_LOW   = 0.0 / 0.0,
-    parameter real STEP_MID   = 0.0 / 0.0,
-    parameter real STEP_HIGH  = 0.0 / 0.0,
-    parameter real DELAY_LOW  = 0.0 / 0.0,
-    parameter real DELAY_MID  = 0.0 / 0.0,
-    parameter real DELAY_HIGH = 0.0 / 0.0,
-    parameter real REF_START  = 0.0 / 0.0
+    `KADRO_MODEL_PARAMETERS
 ) (
     input  logic       VDDA,
     input  logic       VSSA,

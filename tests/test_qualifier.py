@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def run_bench(folder, bench, *sources):
     binary = folder / "bench.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), *map(str, sources)],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(Path(bench).parent), "-o", str(binary), str(bench),
+                            *map(str, sources)],
                            capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)

@@ -3,7 +3,7 @@
 module kadro_qual_wake_tb;
 
     localparam real HALF = 5000.0;
-    localparam real RESET_DELAY = 2.0;
+    localparam real STOP_DELAY = 2.0;
 
     logic rst_n = 1'b1;
     logic pd = 1'b1;
@@ -15,28 +15,6 @@ module kadro_qual_wake_tb;
 
     kadro_qual dut (.*);
 
-    // oscillator: starts low, first edge a full half period after enable,
-    // back to low a gate delay after enable falls
-    integer generation = 0;
-
-    task automatic run_oscillator(input integer mine);
-        while (mine == generation) begin
-            #(HALF);
-            if (mine == generation)
-                osc = !osc;
-        end
-    endtask
-
-    always @(osc_en) begin
-        generation = generation + 1;
-        if (osc_en)
-            fork
-                run_oscillator(generation);
-            join_none
-        else
-            osc <= #(RESET_DELAY) 1'b0;
-    end
-
     // checks
     integer failures = 0;
     integer wakes = 0;
@@ -47,10 +25,7 @@ module kadro_qual_wake_tb;
     logic shut_down = 1'b0;
     logic stopped = 1'b0;
 
-    task automatic fail(input string message);
-        failures = failures + 1;
-        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
-    endtask
+    `include "oscillator_stimulus.svh"
 
     always @(posedge osc_en)
         edges_since_enable = 0;
