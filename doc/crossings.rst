@@ -9,7 +9,8 @@ and through a VDDA sag. They are too long or too many for CI, so each is a
 make target that runs signoff on a configuration of its own in
 ``sweeps/`` and writes its figures, misses included, to ``doc/runs/``.
 Every run below simulates kadro_core extracted from its layout, with the
-mirror and the kit cells from their schematics.
+mirror and the kit cells from their schematics, at the default trim code
+142.
 
 .. list-table::
    :header-rows: 1
@@ -38,14 +39,13 @@ with fast or typical transistors at 85 C.
 
 Every transistor figure holds at every crossing. Duty stays within 49.6 to
 50.1%, the frequency moves by at most 1.34% between 1.62 and 1.98 V (fs,
-85 C), the reference starts within 2.5 us, and ref_ok stays under 0.28 V
-on a supply ramp until current flows. The smallest
-headroom of any reference or mirror device is 0.046 V (fs, 1.98 V, 85 C),
-so every device stays saturated. Power-down current peaks at 78 nA at fs,
-1.98 V, 85 C, against a limit that the specification states at the fast
-corner only (23 nA there).
+85 C), the reference starts within 2.4 us, and ref_ok stays under 0.25 V
+on a supply ramp until current flows. The smallest headroom of any
+reference or mirror device is 0.046 V (fs, 1.98 V, 85 C), so every device
+stays saturated. Power-down current peaks at 78 nA at fs, 1.98 V, 85 C,
+against a limit that the specification states at the fast corner only.
 
-Four crossings miss the untrimmed frequency window of 75 to 125 kHz, all
+Five crossings miss the untrimmed frequency window of 75 to 125 kHz, all
 of them crossings of the passive corners with the temperature that moves
 the frequency the same way:
 
@@ -55,20 +55,24 @@ the frequency the same way:
    * - Crossing
      - Frequency
    * - ss, 1.98 V, -40 C, res and cap low
-     - 134.7 kHz
+     - 132.1 kHz
    * - ss, 1.62 V, -40 C, res and cap low
-     - 134.5 kHz
+     - 132.0 kHz
    * - tt, 1.8 V, -40 C, res and cap low
-     - 131.2 kHz
+     - 129.7 kHz
+   * - tt, 1.8 V, 85 C, res and cap high
+     - 74.5 kHz
    * - ff, 1.98 V, 85 C, res and cap high
-     - 73.0 kHz
+     - 72.8 kHz
 
 R and C at their low corners alone raise 1/(RC) by 1.32, and at their high
 corners lower it to 0.79, against a window of 1.67 to 1. The resistor's
 temperature coefficient adds about 3% at each end, and the process moves
 Vtrip against Vgs1 and the detector delay by a few percent more. No
-transistor design can hold these crossings without a trim of R, which is
-later work, so they stay listed in ``signoff/pending`` with these figures.
+default code can hold these crossings, so they stay listed in
+``signoff/pending`` with the enumeration's figures. Trimmed at 27 C and
+1.8 V, every process and passive corner reaches 100 kHz within 0.14%
+(``runs/trim.rst``).
 
 .. include:: runs/crossings.rst
 
@@ -79,11 +83,11 @@ Thirty fixed-seed samples at each locked corner run the osc and startup
 benches. Before the mirror was resized, ten samples at typical gave 94.6
 to 104.0 kHz (a sigma of about 2.6%), because the 16/4 low-threshold
 mirror from P1 to the charge output set Ic with a sigma of 3.0%. With P1
-and the charge output at 80/16, thirty samples give 96.5 to 98.9 kHz at
-typical (sigma 0.60 kHz, 0.61%), 79.4 to 81.7 kHz at ss_cold and 121.0 to
-123.4 kHz at ff_hot. Duty stays within 49.7 to 50.1%, the reference starts
-within 2.8 us, and the smallest headroom is 0.162 V at ss_cold and
-0.053 V at ff_hot. CI keeps ten samples at each corner for duty and ten at
+and the charge output at 80/16, thirty samples give 95.70 to 97.91 kHz at
+typical (sigma 0.58 kHz, 0.59%), 78.1 to 80.3 kHz at ss_cold and 120.7 to
+123.2 kHz at ff_hot. Duty stays within 49.7 to 50.2%, the reference starts
+within 2.8 us, and the smallest headroom is 0.164 V at ss_cold and
+0.055 V at ff_hot. CI keeps ten samples at each corner for duty and ten at
 typical for the frequency (the row freq_mismatch).
 
 .. include:: runs/mismatch.rst
@@ -93,7 +97,7 @@ Wake cases
 
 The supply-ramp case ramps VDDA and VCCD together from 0 V over 100 us
 with pd low and rst_n held low until 105 us, then raises pd at 190 us. At
-tt and ss_cold ready rises 43.2 and 52.3 us after rst_n is released, no
+tt and ss_cold ready rises 43.5 and 53.2 us after rst_n is released, no
 clk pulse passes before it, the shortest clk phase after it is 49.9% of
 the settled period, and no pulse follows the shut-down.
 
@@ -103,16 +107,15 @@ A sag to 1.2 V is ridden through at every corner: osc keeps its phases,
 ready falls on the first falling edge of osc after pd rises, and the
 shortest clk phase is 46.8% of the period (ff_hot).
 
-A sag to 0.8 V is below what the reference stack needs, and the outcome
-depends on how the qualifier's inputs read the sagging VDDA outputs. At tt
-and ff_hot, osc and ref_ok fall below the input threshold of the gates on
-VCCD, so the qualifier sees ref_ok low and clears ready at once. The clk
-pulse that was high is cut to 19.8% (tt) and 21.3% (ff_hot) of the
-period, and nothing follows it. At ss_cold both still read high at 0.8 V,
-so the clk pulse stretches over the sag and ends at the first falling
-edge of osc after VDDA returns. A brown-out of this depth can therefore
-shorten the last clk pulse, as the plan foresaw. These two misses are a
-stated behaviour outside the supply range, not a row of the
-specification.
+A sag to 0.8 V is below what the reference stack needs. At tt and ff_hot
+osc itself then falls below the input threshold of the gates on VCCD, so
+the clk pulse that was high ends with it, at 19.7% (tt) and 8.5% (ff_hot)
+of the period. ref_ok reads low too, and ready falls at the next falling
+edge of osc and rises again four cycles after ref_ok returns, which is the
+one drop of ready at tt. At ss_cold both still read high at 0.8 V, so the
+clk pulse stretches over the sag. The qualifier cannot keep a pulse that
+osc itself cuts, so a brown-out of this depth can shorten the last clk
+pulse. These misses are a stated behaviour outside the supply range, not a
+row of the specification.
 
 .. include:: runs/wake_cases.rst

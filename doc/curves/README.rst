@@ -6,7 +6,8 @@ plots/curves.toml waves freq wake`` into ``build/curves`` and then
 ``plots/curves.py``, which reads that run's records and figures and refuses a
 missing or garbled one. kadro_core is simulated extracted from its layout
 (capacitance only), and the mirror and the kit cells from their schematics,
-which is what "extracted core" means below. The wake-up run cosimulates the
+which is what "extracted core" means below. Every run but the code sweep is
+at the default trim code, 142. The wake-up run cosimulates the
 qualifier's RTL through Verilator in ngspice's d_cosim.
 
 .. list-table::
@@ -26,6 +27,12 @@ qualifier's RTL through Verilator in ngspice's d_cosim.
    * - ``freq.png``
      - Frequency against supply, 1.62 to 1.98 V in steps of 60 mV with both supplies swept together, and
        against temperature at -40, -20, 0, 27, 45, 65 and 85 C
+     - ``freq`` (``plots/freq.sp``)
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - ``code.png``
+     - Frequency against trim code at codes 0, 32, 64, 96, 128, 142, 160, 192, 224 and 255, each corner at its
+       own supply and temperature
      - ``freq`` (``plots/freq.sp``)
      - tt, ss_cold, ff_hot
      - extracted core
