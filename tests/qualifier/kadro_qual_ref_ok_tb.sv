@@ -81,18 +81,10 @@ module kadro_qual_ref_ok_tb;
         end
 
     // stimulus helpers
-    task automatic wait_rising_edges(input integer count);
-        repeat (count) @(posedge osc);
-    endtask
 
     task automatic dip_ref_ok;
         ref_ok = 1'b0;
         #(DIP) ref_ok = 1'b1;
-    endtask
-
-    task automatic expect_wakes(input integer count);
-        if (wakes != count)
-            fail($sformatf("%0d wakes reached ready, expected %0d", wakes, count));
     endtask
 
     task automatic expect_ready_falls(input integer count);
@@ -159,18 +151,7 @@ module kadro_qual_ref_ok_tb;
         expect_ready_falls(4);
         expect_wakes(5);
 
-        $display("wakes = %0d", wakes);
-        $display("failures = %0d", failures);
-        $finish;
-    end
-
-    // a wake that never reaches ready stops the run
-    initial begin
-        #1000000;
-        fail("time-out before the last case ended");
-        $display("wakes = %0d", wakes);
-        $display("failures = %0d", failures);
-        $finish;
+        report;
     end
 
 endmodule

@@ -70,9 +70,6 @@ module kadro_qual_wake_tb;
         end
 
     // stimulus helpers
-    task automatic wait_rising_edges(input integer count);
-        repeat (count) @(posedge osc);
-    endtask
 
     task automatic shut_down_now;
         shut_down = ready;
@@ -92,11 +89,6 @@ module kadro_qual_wake_tb;
             fail({"ready still high after shut-down ", phase});
         if (clk_after_shutdown != 0)
             fail($sformatf("%0d clk pulses after shut-down %s", clk_after_shutdown, phase));
-    endtask
-
-    task automatic expect_wakes(input integer count);
-        if (wakes != count)
-            fail($sformatf("%0d wakes reached ready, expected %0d", wakes, count));
     endtask
 
     initial begin
@@ -145,18 +137,7 @@ module kadro_qual_wake_tb;
         #(0.5 * HALF) shut_down_now;
         expect_stopped("in a low phase");
 
-        $display("wakes = %0d", wakes);
-        $display("failures = %0d", failures);
-        $finish;
-    end
-
-    // a wake that never reaches ready stops the run
-    initial begin
-        #1000000;
-        fail("time-out before the last case ended");
-        $display("wakes = %0d", wakes);
-        $display("failures = %0d", failures);
-        $finish;
+        report;
     end
 
 endmodule

@@ -25,3 +25,25 @@ task automatic fail(input string message);
     failures = failures + 1;
     $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
 endtask
+
+task automatic wait_rising_edges(input integer count);
+    repeat (count) @(posedge osc);
+endtask
+
+task automatic expect_wakes(input integer count);
+    if (wakes != count)
+        fail($sformatf("%0d wakes reached ready, expected %0d", wakes, count));
+endtask
+
+task automatic report;
+    $display("wakes = %0d", wakes);
+    $display("failures = %0d", failures);
+    $finish;
+endtask
+
+// a wake that never reaches ready stops the run
+initial begin
+    #1000000;
+    fail("time-out before the last case ended");
+    report;
+end
