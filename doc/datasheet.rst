@@ -3,10 +3,16 @@ KADRO relaxation oscillator
 
 KADRO is a 100 kHz relaxation-oscillator hard macro for SKY130 that draws
 about 2.5 uA. It clocks the always-on monitor controller of an optical-link
-transceiver. A power-down pin stops it at 23 nA, and a wake-up qualifier
-passes the clock only after four settled cycles, so the first clock edge
-that the controller sees is a whole one. The macro runs from 1.62 to
-1.98 V and from -40 to 85 C without a trim.
+transceiver. A power-down pin stops it, and a wake-up qualifier passes the
+clock only after four settled cycles, so the first clock edge that the
+controller sees is a whole one. An eight-bit resistor trim, set once at
+27 C and 1.8 V, brings the frequency to 100 kHz within 0.14% at
+every process and passive corner that was run, and within 0.72% from
+1.62 to 1.98 V. Untrimmed, at its default code, the macro holds 75 to
+125 kHz at the locked corners, but not at every combination of process,
+passives, supply and temperature (see Beyond the locked corners). The
+power-down current is 23.3 nA at the fast corner, 1.98 V, 85 C, and at
+most 78 nA over the enumeration.
 
 Operation
 ---------
@@ -23,6 +29,12 @@ f = 1/(2RC) (Relaxation Oscillators, section 1.3). The detector adds a
 delay that falls as the ramp steepens, which the model carries as td
 against slope.
 
+R is the block kadro_res: a fixed part of ten equal 0.35/71.5 segments
+from vn, and an eight-bit binary ladder of 255 equal 1.41/9.9 units at its
+VSS end. Bit k's section holds 2^k units and is bypassed by a 40/0.15 NMOS
+switch whose gate is the pin trim\ *k*. A high bit shorts its section, so R
+falls and the frequency rises with the code.
+
 The start-up of the self-biased reference senses current rather than
 pulsing, so it also restarts the reference after a supply dip. Its sense
 node leaves the macro as ref_ok. With en low every node is held: the
@@ -31,12 +43,13 @@ reset and osc is low.
 
 The qualifier kadro_qual is synthesisable SystemVerilog on the always-on
 supply. It holds osc_en low while rst_n is low, and raises it when pd
-falls. It counts four rising edges of osc, and its ready latch, open while
-osc is low, raises ready on the falling edge that follows the fourth.
-clk is osc AND ready, so clk starts with a whole high phase. pd is sampled
-on the falling edge of osc, and only that sample clears ready, so ready
-falls while osc is low and the last clk pulse is whole. ref_ok low clears
-the count and ready at once.
+falls. It counts four rising edges of osc, and ready, a flop clocked on
+the falling edge of osc, rises at the falling edge that follows the
+fourth. clk is osc AND ready, so clk starts with a whole high phase. The
+same flop samples pd, so ready falls only at a falling edge of osc and the
+last clk pulse is whole. ref_ok low clears the count at once, and reaches
+ready only through that sample, so a dip of the reference that the
+oscillator rides through can stretch a clk pulse but never cut one.
 
 .. code-block:: text
 
@@ -46,8 +59,8 @@ the count and ready at once.
     | kadro_osc                                               |     |
     |                                                         |     |
     |  kadro_ref ---- vbp vbc vn ----> kadro_mirror           |     |
-    |  N1, R, N2,                      ichg | idet1 | idet2   |     |
-    |  P1, P2,                              v       v     v   |     |
+    |  N1, N2,          |              ichg | idet1 | idet2   |     |
+    |  P1, P2,       kadro_res <---------------------------------- trim0..7
     |  start-up      kadro_switch <--- ichg   kadro_det  kadro_det  |
     |     |          c1 | c2 ^                 (c1)       (c2) |     |
     |     |          kadro_cap |               trip1      trip2|     |
@@ -59,14 +72,15 @@ the count and ready at once.
           +----------------> kadro_qual <------------+--------------+
                  rst_n, pd --> (rtl/kadro_qual.sv) --> clk, ready, osc_en -> en
 
-kadro_core (reference, detectors, switches, capacitors and latch) is drawn
-in Magic and measures 111 by 167 um (18,139 um2). The mirror kadro_mirror
-is a schematic, and kadro_osc is the core with the mirror. The flow places
-kadro_qual on a 60 by 60 um die of sky130_fd_sc_hd cells.
+kadro_core (reference, resistor and trim ladder, detectors, switches,
+capacitors and latch) is drawn in Magic and measures 177.1 by 161.0 um
+(28,514 um2), of which the ladder's array takes 65.3 by 146.8 um. The
+mirror kadro_mirror is a schematic, and kadro_osc is the core with the
+mirror. The flow places kadro_qual on a 60 by 60 um die of
+sky130_fd_sc_hd cells.
 
 .. image:: kadro_core_layout.png
    :alt: kadro_core layout
-
 Pins
 ----
 
@@ -123,6 +137,14 @@ Pins
      - output
      - VCCD
      - Qualified clock, osc AND ready
+   * - trim0 to trim7
+     - kadro_osc
+     - input
+     - VCCD
+     - Trim code, trim7 the most significant bit. A high bit shorts its
+       ladder section, so the frequency rises with the code. The default
+       code, 142 (1000 1110), is the reset value of the controller's trim
+       register
    * - ready
      - kadro_qual
      - output
@@ -190,14 +212,16 @@ Electrical characteristics
 --------------------------
 
 The locked-corner figures come from ``signoff run signoff/kadro.toml`` as
-``.ci/run`` ran it on a clean clone on 2026-12-25. "Extracted core" means
-kadro_core extracted from its layout (capacitance only) with the mirror and
-the kit cells from their schematics. "Schematic" means every block from its
-schematic. The wake rows cosimulate the qualifier's RTL through Verilator in
-ngspice's d_cosim. The enumeration columns give the least, typical and
-greatest value over the 135 points of ``make enumeration`` (five processes,
--40, 27 and 85 C, 1.62, 1.8 and 1.98 V, passives low, nominal and high),
-recorded in ``runs/enumeration.rst``, on the extracted core. The
+``.ci/run`` ran it on a clean clone on 2026-12-25, at the default code 142.
+"Extracted core" means kadro_core extracted from its layout (capacitance
+only) with the mirror and the kit cells from their schematics. signoff
+writes such a row as "met on the schematic", because the mirror is not
+drawn. "Schematic" means every block from its schematic. The wake rows
+cosimulate the qualifier's RTL through Verilator in ngspice's d_cosim.
+The enumeration columns give the least, typical and greatest value over the
+135 points of ``make enumeration`` (five processes, -40, 27 and 85 C, 1.62,
+1.8 and 1.98 V, passives low, nominal and high), recorded in
+``runs/enumeration.rst``, on the extracted core at the default code. The
 power-down current is enumerated at the 45 points with nominal passives,
 since the passives do not move leakage.
 
@@ -213,52 +237,52 @@ since the passives do not move leakage.
      - Netlist
    * - freq_typ, frequency (kHz)
      - 95 to 105
-     - 97.99
+     - 96.92
      - 
      - 
      - 
      - extracted core
    * - freq_corners, frequency (kHz)
      - 75 to 125
-     - 97.99
-     - 80.75
-     - 122.41
-     - 72.98 / 97.99 / 135.9, 45 points outside
+     - 96.92
+     - 79.31
+     - 122.32
+     - 72.81 / 96.92 / 134.32, 45 points outside
      - extracted core
    * - freq_supply, change from 1.62 to 1.98 V (%)
      - at most 3
-     - 0.42
+     - 0.41
      - 0.24
-     - 1.20
+     - 0.95
      - 
      - extracted core
    * - duty, 10 mismatch samples (%)
      - 40 to 60
-     - 49.79 to 50.07
-     - 49.85 to 50.11
-     - 49.74 to 50.04
-     - 49.58 / 49.90 / 50.01
+     - 49.82 to 50.15
+     - 49.91 to 50.17
+     - 49.81 to 50.15
+     - 49.58 / 49.93 / 50.01
      - extracted core
    * - idd_run, running current of kadro_osc (uA)
      - at most 5
-     - 2.49
+     - 2.46
      - 
      - 
-     - 1.83 / 2.49 / 3.51
+     - 1.82 / 2.46 / 3.44
      - extracted core
    * - idd_pd, power-down current of kadro_osc (nA)
      - at most 100
      - 
      - 
      - 23.3
-     - 0.12 / 0.21 / 78.3
+     - 0.12 / 0.21 / 78.26
      - extracted core
    * - wake_ready, enable to ready (us)
      - at most 80
-     - 43.17
-     - 52.34
-     - 33.93
-     - 30.51 / 43.17 / 58.00
+     - 43.53
+     - 53.17
+     - 33.97
+     - 30.80 / 43.53 / 58.40
      - extracted core, RTL
    * - wake_early_pulses, clk pulses before ready
      - 0
@@ -271,28 +295,28 @@ since the passives do not move leakage.
      - at least 40
      - 49.93
      - 49.98
-     - 49.88
+     - 49.89
      - 49.57 / 49.93 / 50.00
      - extracted core, RTL
    * - ref_start, reference start-up (us)
      - at most 10
-     - 1.87
-     - 2.63
-     - 1.03
+     - 1.79
+     - 2.57
+     - 0.91
      - 
      - schematic
    * - ref_loop, phase margin of the reference loop (deg)
      - at least 45
-     - 82.6
+     - 82.5
      - 83.0
-     - 82.0
+     - 81.8
      - 
      - schematic
    * - model_match, model against transistors (%)
      - at most 2
-     - 1.03
-     - 1.17
-     - 0.90
+     - 0.041
+     - 0.026
+     - 0.024
      - 
      - model and extracted core
    * - logic_bench, failed checks
@@ -318,14 +342,14 @@ since the passives do not move leakage.
      - kadro_qual layout
    * - flow_setup, worst setup slack (ns)
      - at least 0
-     - 0
+     - 1497.17
      - 
      - 
      - 
      - kadro_qual layout
    * - flow_hold, worst hold slack (ns)
      - at least 0
-     - 0.233
+     - 0.234
      - 
      - 
      - 
@@ -333,10 +357,9 @@ since the passives do not move leakage.
 
 The flow rows stand in the tt column only because the flow times kadro_qual
 at the kit's own Liberty corners, ss at 100 C and 1.60 V and ff at -40 C and
-1.95 V, each with a 5% derate. The setup slack of 0 ns is the ready latch
-borrowing at its D pin, and no endpoint violates at either corner. Timed
-alone, the slow corner gives a hold slack of 0.88 ns and the fast corner
-0.23 ns.
+1.95 V, each with a 5% derate. The worst setup path is ready to the osc_en
+output against its output budget. Hold is timed at the kit's fastest
+Liberty, 1.95 V, while VCCD reaches 1.98 V.
 
 The project holds further rows of its own:
 
@@ -351,9 +374,22 @@ The project holds further rows of its own:
      - Netlist
    * - freq_mismatch, 10 samples (kHz)
      - 95 to 105
-     - 96.84 to 98.54
+     - 96.24 to 97.86
      - 
      - 
+     - extracted core
+   * - supply_window_min and supply_window_max, frequency at 1.62 and
+       1.98 V (kHz)
+     - 75 to 125
+     - 96.77 to 97.17
+     - 79.31 to 79.51
+     - 122.33 to 123.50
+     - extracted core
+   * - supply_window_max_mismatch, 10 samples (kHz)
+     - at most 125
+     - 
+     - 
+     - 122.62 to 124.72
      - extracted core
    * - wake_stray_pulses, wake_ready_fall, wake_ready_drops
      - 0
@@ -363,20 +399,20 @@ The project holds further rows of its own:
      - extracted core, RTL
    * - ref_start_stuck, start-up from the second zero-current state (us)
      - at most 10
-     - 0.64
+     - 0.54
      - 0.97
-     - 1.03
+     - 0.91
      - schematic
    * - ref_headroom, smallest Vds - Vdsat (V)
      - at least 0
      - 0.171
-     - 0.166
+     - 0.169
      - 0.061
      - schematic
    * - ref_headroom_cold (V)
      - at least 0.15
      - 
-     - 0.166
+     - 0.169
      - 
      - schematic
    * - ref_ok_early, ref_ok on a supply ramp before current flows (V)
@@ -387,14 +423,162 @@ The project holds further rows of its own:
      - schematic
    * - vtrip_match, detector trip against Vgs1 (mV)
      - -15 to 15
-     - -0.21
-     - 3.25
-     - -3.23
+     - 0.48
+     - 3.50
+     - -3.12
      - schematic
+   * - model_trim_match, model at its own trimmed code (%)
+     - at most 2
+     - 0.004
+     - 0.018
+     - 0.122
+     - model and extracted core
+   * - ladder_step_min and ladder_step_max, each step over the mean step,
+       10 samples
+     - 0.5 to 1.5
+     - 0.878 to 1.253
+     - 0.871 to 1.249
+     - 0.900 to 1.274
+     - schematic
+   * - trim_error, trimmed at 27 C, 1.8 V (%)
+     - at most 0.5
+     - 0.098 (code 154)
+     - 0.046 (code 230)
+     - 0.038 (code 37)
+     - extracted core
+   * - trim_supply, trimmed, 1.62 to 1.98 V at 27 C (%)
+     - at most 1
+     - 0.251
+     - 0.107
+     - 0.444
+     - extracted core
+   * - codestep_ref_ok, falls of ref_ok when the code steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - codestep_min_phase, shortest phase over the new period (%)
+     - at least 40
+     - 39.44, missed
+     - 40.59
+     - 38.42, missed
+     - extracted core
+
+The two codestep_min_phase misses stand in ``signoff/pending``: a mid-phase
+step from the default code to all zeros leaves the phase that it lands in
+near the old half period, because the charge current follows R only as the
+mirror's gate node settles (see Trim). The trim rows run at the process
+and passives of each corner, at 27 C and 1.8 V.
 
 kadro_core has its own configuration, ``signoff/kadro_core.toml``, which
-holds zero DRC errors in KLayout and Magic, an LVS match of 114 devices and
-the core's own frequency row (97.95, 80.75 and 122.41 kHz).
+holds zero DRC errors in KLayout and Magic, an LVS match of 377 devices
+and the core's own frequency row (96.92, 79.31 and
+122.28 kHz).
+
+Trim
+----
+
+.. image:: curves/code.png
+   :alt: frequency against trim code at tt, ss_cold and ff_hot
+
+The ladder bench (``benches/ladder.sp``) biases kadro_res with the
+reference and reads R = vn / I at all 256 codes in one DC sweep. At tt, R
+runs from 1373.3 kohm at code 0 to 721.2 kohm at code 255 in
+steps of 2.557 kohm, 0.35% of R at code 255, and is
+1010.1 kohm at the default code. Over ten mismatch samples at each
+locked corner every step lies within 0.87 to 1.27 of the mean step,
+against 0.5 to 1.5. The steps are largest at the major carries, where the
+closed switches change most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R at code 0 (kohm)
+     - 1373.3
+     - 1488.6
+     - 1235.9
+   * - R at code 255 (kohm)
+     - 721.2
+     - 771.8
+     - 657.4
+   * - mean step (kohm)
+     - 2.557
+     - 2.811
+     - 2.269
+   * - R at the default code, 142 (kohm)
+     - 1010.1
+     - 1089.4
+     - 913.7
+
+A production trim is one code, chosen at 27 C and 1.8 V with a reference
+clock, as the trim bench (``benches/trim.py``) does it:
+
+#. Wake the macro with the default code and let clk run.
+#. Starting from code 0, set each bit from trim7 down to trim0 in turn,
+   measure the frequency, and keep the bit where it stays at or under
+   100 kHz.
+#. Measure the next code up as well, and keep whichever of the two lies
+   nearer 100 kHz.
+#. Store the code in non-volatile memory and load it into the trim
+   register after each power-up and first wake.
+
+The code may be written while the macro runs. A step from the default
+code to all ones in the middle of a phase leaves every phase at least
+49.9% of the new period. A step to all zeros stretches the period
+by about 35% and leaves the phase that it lands in at 38.4% to
+40.6% of the new period, under the 40% that a controller may assume,
+because the mirror's gate node, about 20 pF on 1/gm of P1, lets the charge
+current follow R only over a few microseconds. ref_ok stays high in
+both. Only these two steps, each in the middle of a phase, were run. A
+controller that relies on 40% should not make a step that slows the clock
+by a third in one write.
+
+Trimmed accuracy, from ``make trim`` (``runs/trim.rst``, extracted core),
+trims each of the 15 process and passive combinations at 27 C and 1.8 V,
+then runs that code over supply and temperature, and trims ten mismatch
+samples at both ends of the range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Worst error against 100 kHz
+     - Where
+   * - 27 C, 1.8 V, 15 corners
+     - 0.137%
+     - sf, 1.8 V, 27 C with res and cap high
+   * - 27 C, 1.8 V, ten samples at each end
+     - 0.190%
+     - fs, 1.8 V, 27 C with res and cap low, sample 7
+   * - 27 C, 1.62 to 1.98 V
+     - 0.717%
+     - fs, 27 C with res and cap low
+   * - -40 to 85 C, 1.62 to 1.98 V
+     - -3.04%
+     - fs with res and cap low, trimmed at 27 C and 1.8 V, worst of the nine points
+
+The codes chosen span 17 to 244, so the ladder keeps a margin at both
+ends. A 27 C trim leaves the temperature coefficient as it is, so over
+-40 to 85 C the trimmed frequency moves by about ±3%, mostly R's own
+coefficient.
+
+The untrimmed default code is not the code for 100 kHz at tt. Untrimmed,
+two rows close the window: freq_mismatch holds tt at 95 kHz or more under
+mismatch, and supply_window_max holds ff, 85 C with low passives at
+125 kHz or less, where the frequency is highest at 1.62 V and stands
+1.274 times tt. ``make mismatch`` gives a part-to-part sigma of 0.59% at
+tt and 0.53% at ff_hot, so three sigma would need tt at 96.71 kHz or more
+and, through the ratio, at 96.58 kHz or less: no code meets both ends at
+three sigma. The default code, 142, puts tt at 96.92 kHz, 3.4 sigma above
+95 kHz, and ff, 85 C at 1.62 V at 123.50 kHz, 2.3 sigma under 125 kHz.
+Over the ten samples of CI the worst are 96.24 and 124.72 kHz. The supply
+change at ff, 85 C (0.95% extracted) was
+not reduced in this design. A trimmed part runs at 100 kHz.
 
 Wake-up and power-down
 ----------------------
@@ -406,8 +590,8 @@ With rst_n high and pd falling, osc_en rises at once. The reference starts
 and ref_ok rises within about 0.2 us, C1 ramps from zero, and osc rises at
 the end of a full first half period. ready rises on the falling edge of osc
 after the fourth rising edge, and clk follows osc from the next rising
-edge. From pd low to ready takes 43.2 us at tt and at most 58.0 us over the
-enumeration (sf, 1.8 V, 85 C, high passives).
+edge. From pd low to ready takes 43.53 us at tt and at most 58.4 us over
+the enumeration (sf, 1.8 V, 85 C with res and cap high).
 
 When pd rises, the next falling edge of osc samples it. ready falls there,
 osc_en falls with it, and the macro returns to power-down with osc low. The
@@ -415,10 +599,19 @@ last clk pulse is therefore whole, and ready is low by the second falling
 edge of osc after pd rises at the latest. A pd pulse before ready clears
 the count at once, and the next wake counts four fresh cycles.
 
+ref_ok low clears the count at once. ready falls at the next falling edge
+of osc, and the count starts again when ref_ok returns, so a dip that the
+oscillator rides through costs four cycles of clk and cuts no pulse. An
+oscillator that has stopped, high or low, gives no falling edge: ready,
+and with it osc_en, then hold until rst_n, so a stopped macro cannot be
+powered down by pd alone. No supply inside the operating range stops it.
+
 The qualifier's timing assumes pd from the controller, which is clocked by
-clk. pd raised before ready comes from another source. If it rises within a
-gate delay of the falling edge of osc that ends the count, ready can pulse
-for a gate delay while clk stays low. The gate-level sweep in
+clk. pd raised before ready comes from another source. If it rises at the
+falling edge of osc that ends the count, the ready flop may take the count
+before pd: ready then rises, one whole clk pulse follows, and the next
+falling edge takes pd. The flop can also go metastable there. The
+gate-level sweep in
 ``runs/qualifier_pd_sweep.rst`` steps pd across that edge in 1 ns steps and
 finds no unknown output and no short clk pulse, but its cell models have no
 delays, so it shows the order of events and not the width of that window.
@@ -426,28 +619,71 @@ delays, so it shows the order of events and not the width of that window.
 Beyond the locked corners
 -------------------------
 
-Without the trim, the frequency leaves 75 to 125 kHz at 45 of the 135
+At the default code the frequency leaves 75 to 125 kHz at 45 of the 135
 enumeration points. All of them pair the passive corners with the
 transistor and temperature corners that move the frequency the same way.
-39 points run over 125 kHz, up to 135.9 kHz at fs, 1.62 V, -40 C with low
-passives, and 6 run under 75 kHz, down to 72.98 kHz at ff, 1.98 V, 85 C
-with high passives. R and C at their low corners alone raise 1/(RC) by
-1.32, and at their high corners lower it to 0.79, against a window of 1.67
-to 1. These points wait for the resistor trim and are listed in
-``signoff/pending``. Every other figure holds at every point. The
-power-down current peaks at 78.3 nA at fs, 1.98 V, 85 C.
+34 points run over 125 kHz, up to 134.3 kHz at fs, 1.62 V, -40 C with
+res and cap low, and 11 run under 75 kHz, down to 72.81 kHz at ff,
+1.98 V, 85 C with res and cap high. R and C at their low corners alone
+raise 1/(RC) by 1.32, and at their high corners lower it to 0.79, a span
+of 1.68 to 1
+against a window of 1.67 to 1, so no default code can centre them. They
+stand in ``signoff/pending``. Trimmed at 27 C and 1.8 V, every one of the
+15 process and passive combinations reaches 100 kHz within 0.14%
+(see Trim). Every other figure holds at every point. The power-down
+current peaks at 78.3 nA at fs, 1.98 V, 85 C.
 
 The crossings, thirty mismatch samples at each corner and the wake cases
-are recorded in ``crossings.rst``. Thirty samples at tt give 96.5 to
-98.9 kHz (sigma 0.61%), and 121.0 to 123.4 kHz at ff_hot, where the margin
-to 125 kHz is smallest.
+are recorded in ``crossings.rst`` and ``runs/``. Thirty samples at tt give
+95.70 to 97.91 kHz, and 120.69 to 123.15 kHz at ff_hot.
 
 .. image:: curves/freq.png
    :alt: frequency against supply and temperature at tt, ss_cold and ff_hot
 
 The curves above sweep one condition at a time and keep the passives of
-each corner, so ff_hot crosses 125 kHz below 45 C (127.8 kHz at -40 C),
-as the enumeration records for its low-passive points.
+each corner, so ff_hot crosses 125 kHz when it is cold, as the enumeration
+records for its low-passive points.
+
+Detector delay
+--------------
+
+The delay estimate of Relaxation Oscillators, section 1.3.1, eq. (30),
+assumes the detector's drain is pulled by its whole transconductance. The
+current-starved detector has zero net current at its trip, and its drain,
+about 55 fF with the drains of the 64 um detector-bias cascodes, moves only
+as the ramp overdrives it. The model bench measures the delay from the
+trip to the edge of osc at the running slope:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - eq. (30) with a 25 fF node, share of the period (%)
+     - 1.99
+     - 1.42
+     - 2.60
+   * - eq. (30) with a 55 fF node (%)
+     - 2.95
+     - 2.11
+     - 3.86
+   * - measured td, each half period (ns)
+     - 335
+     - 458
+     - 260
+   * - measured 2 td over the period (%)
+     - 6.50
+     - 7.26
+     - 6.37
+
+Eq. (30) is taken with k = 0.7, Vth at the detector's trip, Id at the
+detector bias, the corner's supply and temperature and the measured
+frequency. Unlike the estimate, the measured delay grows at cold, where it
+offsets part of R's temperature coefficient, so the detector is judged on
+the untrimmed window, the supply change and the drift rather than on its
+delay.
 
 Stretch rows
 ------------
@@ -461,7 +697,7 @@ Stretch rows
      - Netlist
    * - freq_temp, drift from 27 C over -40 to 85 C at tt (%)
      - at most 3
-     - 2.47
+     - 2.34
      - extracted core
    * - jitter, period jitter, an estimate from .noise (% rms)
      - at most 0.1
@@ -475,106 +711,123 @@ Supply sags
 -----------
 
 A sag of VDDA to 1.2 V for 20 us is ridden through at every corner, and
-osc keeps its phases. A sag to 0.8 V collapses the reference. At tt and
-ff_hot, osc and ref_ok then read low at the qualifier's inputs, ref_ok
-clears ready at once, and the clk pulse that was high is cut to 19.8% (tt)
-and 21.3% (ff_hot) of the period. At ss_cold both still read high, and the
-clk pulse stretches over the sag. A brown-out of this depth can therefore
-shorten the last clk pulse. The records are in ``crossings.rst``.
+osc keeps its phases (46.8% at worst, ff_hot). A sag to 0.8 V collapses
+the reference. At tt and ff_hot, osc itself then reads low at the
+qualifier's inputs, so the clk pulse that was high ends with it, at 19.7%
+(tt) and 8.5% (ff_hot) of the period. ref_ok reads low too, so ready falls
+at the next falling edge of osc and returns four cycles after ref_ok. At
+ss_cold both still read high, and the clk pulse stretches over the sag. A
+brown-out of this depth can therefore shorten the last clk pulse, which
+no qualifier can keep whole when osc itself falls. The records are in
+``crossings.rst``, from ``make wake-cases``.
 
 Integration
 -----------
 
 Supplies
    VDDA feeds only kadro_osc, so the running current is the macro's own.
-   VCCD feeds kadro_qual and must stay up in power-down. en is driven from
-   VCCD, and a VCCD below VDDA by more than a threshold would leave the
-   macro's enable inverters partly on. That pairing was not run.
+   VCCD feeds kadro_qual and the trim register and must stay up in
+   power-down. en and the trim pins are driven from VCCD. The trim
+   switches sit at the VSS end of the ladder, under about 0.35 V, so they
+   have at least 1.2 V of gate drive whatever VDDA is. A VCCD below VDDA
+   by more than a threshold would leave the macro's enable inverters
+   partly on. That pairing was not run.
+
+Trim register
+   Eight bits, reset to 142, on VCCD and clocked by clk. The controller
+   loads its stored code after the first wake.
 
 Clock constraint
-   The flow constrains osc as a 5 us clock, a third shorter than the
-   fastest enumeration point (135.9 kHz, 7.36 us). Inputs and outputs are
-   budgeted at a fifth of the period. One false path crosses the ready
-   latch's output and the count's clear pins, because ready lets pd clear
-   the count only once ready is low and a cleared count keeps ready low.
-   Clear-to-Q arcs are timed (``sta_preset_clear_arcs_enabled``), so the
-   asynchronous fall of ready into clk is checked.
+   The flow constrains osc as a 5 us clock: the fastest oscillator at any
+   code is code 255 at fs, 1.62 V, -40 C with low passives, 187.4 kHz
+   (5.34 us) with the core extracted. Inputs and outputs are budgeted at
+   a fifth of the period. rst_n and ref_ok are asynchronous, so the SDC
+   sets false paths from them: osc is held still while rst_n is low and
+   when ref_ok rises, and a fall of ref_ok reaches ready only through a
+   falling edge of osc. Clear-to-Q arcs are timed
+   (``sta_preset_clear_arcs_enabled``).
 
 Model
    ``model/kadro_model.sv`` is a real-number model of kadro_osc with its
-   ports. Each half period the active capacitor ramps at ICHARGE/CRAMP from
-   zero to VTRIP, the detector adds DELAY at that slope (linear between
-   three measured slopes), and osc toggles. ref_ok rises REF_START after
-   en, and en low or a supply bit low holds osc and ref_ok low. Every
-   parameter must be given, and none has a default. The model bench
-   (``benches/model.py``) takes them from block runs at the corner:
+   ports, trim[7:0] among them. For a code it computes
 
-   - VTRIP, the detector's trip at its own bias, from a DC sweep of
-     kadro_det fed by kadro_ref and kadro_mirror;
-   - ICHARGE, the charge current through the steering switch, averaged over
-     the ramp from 0 to VTRIP as the time to fill a capacitor;
-   - CRAMP, from the ramps of the extracted core with a known current into
-     ichg, between 10% and 90% of VTRIP;
-   - DELAY at three slopes, from the same core at 0.7, 1 and 1.4 times
-     ICHARGE, from the trip to the edge of osc;
-   - REF_START, from en to ref_ok in the same run.
+   - R = R_OPEN − Σ trim[k]·R_BITk,
+   - Vgs1 = VGS1_OPEN + VGS1_SWING·ln(R_OPEN/R), and Vtrip = VTRIP_OPEN +
+     Vgs1 − VGS1_OPEN, since the detectors copy N1's density,
+   - Ic = MIRROR·Vgs1/R and the slope Ic/CRAMP,
+   - T/2 = CRAMP·(Vtrip − STEP)/Ic + DELAY, with STEP and DELAY linear in
+     the slope between three measured slopes.
+
+   A code change mid-ramp changes Ic and Vtrip at once. ref_ok rises
+   REF_START after en, and en low or a supply bit low holds osc and ref_ok
+   low. Every parameter must be given, and none has a default. The model
+   bench (``benches/model.py``) takes them from block runs at the corner:
+
+   - R_OPEN and R_BITk from a least-squares fit of R over all 256 codes,
+     biased by the reference at each code's own Iref, and VGS1_OPEN and
+     VGS1_SWING from vn in the same run;
+   - VTRIP_OPEN from the detector's trip at its own bias at the default
+     code;
+   - SLOPE, STEP and DELAY at codes 0, 142 and 255, from the macro itself
+     (the real mirror into the extracted core): the slope over 10 to 90%
+     of the trip, the start step as the ramp's line taken back to the edge
+     that began it, and the delay from the trip to the edge of osc;
+   - MIRROR and CRAMP from the charge current and the slope at the default
+     code, and REF_START from en to ref_ok.
 
    .. list-table::
       :header-rows: 1
 
-      * - Parameter
+      * - Figure
         - tt
         - ss_cold
         - ff_hot
-      * - VTRIP (V)
-        - 0.6425
-        - 0.7015
-        - 0.5955
-      * - ICHARGE (uA)
-        - 0.6433
-        - 0.6528
-        - 0.6599
+      * - model frequency at code 142 (kHz)
+        - 96.96
+        - 79.33
+        - 122.36
+      * - transistor frequency at code 142 (kHz)
+        - 96.92
+        - 79.31
+        - 122.33
+      * - code the model trims to
+        - 154
+        - 224
+        - 52
+      * - model at that code (kHz)
+        - 99.91
+        - 100.08
+        - 99.90
+      * - transistors at that code (kHz)
+        - 99.90
+        - 100.10
+        - 100.02
+      * - charge current at code 142 (uA)
+        - 0.6393
+        - 0.6488
+        - 0.6564
       * - CRAMP (pF)
         - 4.822
         - 5.405
         - 4.274
-      * - slope (V/us)
-        - 0.1334
-        - 0.1208
-        - 0.1544
-      * - DELAY at that slope (ns)
-        - 339.6
-        - 458.0
-        - 265.3
-      * - REF_START (us)
-        - 0.113
-        - 0.218
-        - 0.073
-      * - model frequency (kHz)
-        - 96.98
-        - 79.80
-        - 121.31
-      * - transistor frequency (kHz)
-        - 97.99
-        - 80.75
-        - 122.41
 
-   The model runs about 1% slow at every corner, because a fresh ramp
-   starts from the charge that the ichg node brings from the other
-   capacitor. The logic bench (``benches/kadro_logic_tb.sv``) runs the
-   qualifier's RTL around the model with the parameters of tt, through
-   the wake cases and a sequence of 1,000 clk pulses.
+   ``make model-extremes`` (``runs/model_extremes.rst``) runs the model
+   bench at the two frequency extremes of the enumeration. The logic bench
+   (``benches/kadro_logic_tb.sv``) runs the qualifier's RTL around the
+   model with the parameters of tt, through the wake cases, two ref_ok
+   dips and a sequence of 1,000 clk pulses.
 
 Verification
 ------------
 
 CI runs ``make test`` and ``signoff run`` on every configuration in
-``signoff/``. Five planted faults are caught there: a start-up that never
+``signoff/``. Six planted faults are caught there: a start-up that never
 fires (ref_start), a start-up that leaves the cascode bias stuck
-(ref_start_stuck), detector inputs drawn at l=1 in place of N1's l=4, which
-fails freq_typ (106.5 kHz) and moves the model's VTRIP 33 to 57 mV under
-Vgs1 (vtrip_match), a serpentine jumper left out of the layout (LVS), and a
-qualifier whose pd clears ready at once (logic_bench).
+(ref_start_stuck), detector inputs drawn at l=1 in place of N1's l=4,
+which fails freq_typ and moves the model's trip under Vgs1 (vtrip_match),
+the switches of trim bits 6 and 7 swapped (ladder_step_max), a serpentine
+jumper left out of the layout (LVS), and a qualifier whose pd clears ready
+at once (logic_bench).
 
 Runs outside CI are make targets, recorded in ``runs/``:
 
@@ -585,6 +838,10 @@ Runs outside CI are make targets, recorded in ``runs/``:
      - Record
    * - ``make enumeration``
      - ``runs/enumeration.rst``
+   * - ``make trim``
+     - ``runs/trim.rst``
+   * - ``make model-extremes``
+     - ``runs/model_extremes.rst``
    * - ``make crossings``
      - ``runs/crossings.rst``
    * - ``make mismatch``
@@ -600,9 +857,11 @@ Not run:
 
 - the mirror as a drawn cell, since it is a schematic;
 - the start-up, loop and jitter benches on the extracted core, since they
-  run kadro_ref alone from its schematic;
+  run kadro_ref and kadro_res alone from their schematics;
+- the ladder bench on the extracted core, since it is a DC run of
+  kadro_res and extraction adds only capacitance;
 - VCCD apart from VDDA;
-- the resistor trim, which is later work.
+- a code step at other points of a phase than its middle.
 
 Curves
 ------

@@ -273,8 +273,10 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
        latch opens on counted while the count's clear is still on its way.
        clk stays low, because osc is low.
      - low
-     - None. pd can rise before ready only from a source that clk does not
-       clock, and the datasheet gives the window.
+     - None at first. pd can rise before ready only from a source that clk
+       does not clock, and the datasheet gives the window. Since ready is
+       a flop (row 35), the flop takes either the count or pd there, or
+       goes metastable, and no zero-width pulse is left.
      - ``make pd-sweep``: no unknown output and no clk pulse under 40% over
        61 offsets across that edge, with zero-delay cell models, so the
        width of the window is not measured.
