@@ -114,14 +114,16 @@ is the fast process at 1.98 V and 85 C with low resistors and capacitors. The
 supply bench runs 1.62 and 1.98 V at the process and temperature of each
 corner, and the temp bench runs -40, 27 and 85 C at tt. The trim bench trims
 at 27 C and 1.8 V at the process and passives of each corner. That CI run took
-16 min 1 s of wall time on 8 cores, tests, the layout and cosimulation builds and
+17 min 0 s of wall time on 8 cores, tests, the layout and cosimulation builds and
 the stock flow included.
 
 The default code, 142, is the reset value of the controller's trim register.
 It is not the code for 100 kHz at tt: untrimmed, freq_mismatch holds tt at
 95 kHz and supply_window_max holds ff, 85 C with low passives at 125 kHz at
-1.62 V, where it runs 1.274 times tt, and with about 0.6% of part-to-part sigma
-at both ends that leaves tt between about 96.7 and 96.9 kHz. A code stepped
+1.62 V, where it runs 1.274 times tt. With the part-to-part sigma of
+`make mismatch` (0.59% at tt, 0.53% at ff_hot) no code meets both ends at three
+sigma, and 142 leaves tt 3.4 sigma above 95 kHz and that point 2.3 sigma under
+125 kHz. A code stepped
 from 142 to all zeros in the middle of a phase leaves that phase at 38.4 to
 40.6% of the new period against 40%, because the charge current follows R only
 as the mirror's gate node settles. That row stays in `signoff/pending` after
@@ -130,8 +132,12 @@ three recorded attempts ([doc/failures.rst](doc/failures.rst)).
 Runs too long for CI are make targets whose results, misses included, are
 recorded in `doc/runs/`. `make trim` trims each of the 15 process and passive
 combinations at 27 C and 1.8 V, then runs that code over supply and
-temperature, and trims ten mismatch samples at both ends of the range:
-at 27 C and 1.8 V every corner trims to 100 kHz within 0.137% (0.190% over the samples), within 0.717% from 1.62 to 1.98 V, and within 3.04% over the whole range of temperature and supply, with codes from 17 to 244 ([doc/runs/trim.rst](doc/runs/trim.rst)). `make enumeration` runs osc and wake at 135 points (five
+temperature, and trims ten mismatch samples at both ends of the range. At 27 C
+and 1.8 V every corner trims to 100 kHz within 0.137% (0.190% over the
+samples), within 0.717% from 1.62 to 1.98 V, and within 3.04% over the whole
+range of temperature and supply, with codes from 17 to 244
+([doc/runs/trim.rst](doc/runs/trim.rst)). `make enumeration` runs osc and wake
+at 135 points (five
 processes, -40, 27 and 85 C, 1.62, 1.8 and 1.98 V, passives low, nominal and
 high) and pd at the 45 with nominal passives, at the default code. There the
 frequency leaves 75 to 125 kHz at 45 points (72.81 kHz to 134.3 kHz), all
