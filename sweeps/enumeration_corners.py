@@ -7,6 +7,10 @@ figure to the specification's limit."""
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from netlist import NETLIST
+
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [-40, 27, 85]
 SUPPLIES = [1.62, 1.8, 1.98]
@@ -26,19 +30,7 @@ name = "enumeration"
 [models]
 no_liberty = "the enumeration is judged by [[spec]] rows on transistor benches, the wake rows with the qualifier cosimulated"
 
-[library]
-cells = ["kadro_ref", "kadro_res", "kadro_mirror", "kadro_det", "kadro_switch", "kadro_cap", "kadro_latch"]
-schematic = "cells/{{cell}}.spice"
-
-# the drawn core, extracted
-[[cell]]
-name = "kadro_core"
-layout = "build/layout/kadro_core.gds"
-ports = "VDD VSS en vbp vbc vn ichg idet1 idet2 osc ref_ok trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7"
-
-[spice]
-options = "reltol=1e-4 method=gear"
-
+{netlist}
 [[bench]]
 name = "osc"
 deck = "benches/osc.sp"
@@ -170,7 +162,7 @@ def configuration():
     for process in PROCESSES:
         names = [f'"{corner_name(*corner)}"' for corner in every if corner[0] == process and corner[3] is None]
         nominal.append("    " + ", ".join(names) + ",")
-    text = HEAD.format(typical=TYPICAL, pd_corners="\n" + "\n".join(nominal) + "\n")
+    text = HEAD.format(netlist=NETLIST, typical=TYPICAL, pd_corners="\n" + "\n".join(nominal) + "\n")
     groups = []
     for process in PROCESSES:
         entries = [corner_entry(*corner) for corner in every if corner[0] == process]

@@ -3,6 +3,10 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from netlist import NETLIST
+
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 PASSIVES = ["low", None, "high"]
 ENDS = ["ff_27_1v8_high", "fs_27_1v8_low"]
@@ -22,19 +26,7 @@ name = "trim"
 [models]
 no_liberty = "the trim is judged by [[spec]] rows on a transistor bench"
 
-[library]
-cells = ["kadro_ref", "kadro_res", "kadro_mirror", "kadro_det", "kadro_switch", "kadro_cap", "kadro_latch"]
-schematic = "cells/{{cell}}.spice"
-
-# the drawn core, extracted
-[[cell]]
-name = "kadro_core"
-layout = "build/layout/kadro_core.gds"
-ports = "VDD VSS en vbp vbc vn ichg idet1 idet2 osc ref_ok trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7"
-
-[spice]
-options = "reltol=1e-4 method=gear"
-
+{netlist}
 [[bench]]
 name = "trim"
 command = "python3 benches/trim.py --grid"
@@ -93,7 +85,7 @@ def corner(process, passive):
 
 
 def config():
-    text = HEAD.format(ends="[" + ", ".join(f'"{name}"' for name in ENDS) + "]")
+    text = HEAD.format(netlist=NETLIST, ends="[" + ", ".join(f'"{name}"' for name in ENDS) + "]")
     return text + "".join(corner(process, passive) for process in PROCESSES for passive in PASSIVES)
 
 
