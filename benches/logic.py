@@ -6,11 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kadro.blocks import default_trim_code
 from kadro.errors import MeasureError
-from kadro.model_sim import MODEL_PARAMETERS, run_model
+from kadro.model_sim import MODEL, MODEL_PARAMETERS, run_model
 
 ROOT = Path(__file__).resolve().parents[1]
 QUALIFIER = ROOT / "rtl/kadro_qual.sv"
-MODEL = ROOT / "model/kadro_model.sv"
 LOGIC_BENCH = ROOT / "benches/kadro_logic_tb.sv"
 RESET_BENCH = ROOT / "benches/kadro_reset_tb.sv"
 

@@ -9,14 +9,13 @@ import numpy as np
 from kadro.edges import find_edges
 from kadro.errors import MeasureError
 from kadro.logfile import read_log_figures
+from kadro.trim import BITS, CODES
 from kadro.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TRIM_REGISTER = ROOT / "benches/trim_register.inc"
 RESISTOR = ROOT / "cells/kadro_res.spice"
-BITS = 8
-CODES = 2 ** BITS
 
 # The slowest code at high passives, ff and hot runs near 55 kHz. A ramp run lasts nine of
 # its halves after the start.

@@ -3,8 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from kadro.errors import MeasureError
-
-CODES = 256
+from kadro.trim import CODES
 
 
 @dataclass

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from kadro.errors import MeasureError
 from kadro.logfile import NUMBER
+from kadro.trim import CODES
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY_BENCH = ROOT / "benches/kadro_model_freq_tb.sv"
@@ -18,7 +19,6 @@ MODEL_PARAMETERS = (
     "SLOPE_LOW", "SLOPE_MID", "SLOPE_HIGH", "STEP_LOW", "STEP_MID", "STEP_HIGH",
     "DELAY_LOW", "DELAY_MID", "DELAY_HIGH", "REF_START",
 )
-CODES = 256
 
 
 def parameter_text(name, value):

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from kadro.errors import MeasureError
 
 BITS = 8
-TOP = 2 ** BITS - 1
+CODES = 2 ** BITS
+TOP = CODES - 1
 
 
 @dataclass
