@@ -20,6 +20,8 @@ croute osc_out 0 20f
 
 .control
 set num_threads=1
+* At reltol=1e-4 some cycles come out 0.23% short, so the period is taken at 3e-5
+option reltol=3e-5
 save v(osc) i(vdda)
 echo stop_us = 81
 tran 20n 81u 0 20n

@@ -8,11 +8,11 @@ BITS = 8
 # fixed part
 FIXED_SEGMENTS = 10
 FIXED_W = 0.35
-FIXED_L = 71.5
+FIXED_L = 68.75
 
 # trim ladder
 UNIT_W = 1.41
-UNIT_L = 9.9
+UNIT_L = 10.27
 
 # switches
 SWITCH_W = 40
@@ -31,7 +31,7 @@ def netlist():
         f".subckt kadro_res VSS vn {ports}",
         "",
         f"* fixed part, {FIXED_SEGMENTS} equal segments of {FIXED_W:g}/{FIXED_L:g} in series from vn: R at code 255,",
-        "* about 0.72 of the untrimmed typical, so the fast end of the range still reaches 100 kHz",
+        "* about 0.71 of R for 100 kHz at tt, so the fast end of the range still reaches 100 kHz at 85 C",
         "",
     ]
     nodes = ["vn"] + [f"f{k}" for k in range(1, FIXED_SEGMENTS)] + [f"s{BITS}"]
@@ -40,8 +40,9 @@ def netlist():
 
     lines += [
         "",
-        f"* ladder units of {UNIT_W:g}/{UNIT_L:g}, about 2.56 kohm: 255 of them span 0.72 to 1.37 of the untrimmed",
-        "* typical R. At 1.41 um a unit's sigma is about 0.7%, so the 127 to 128 carry, which swaps 255 units,",
+        f"* ladder units of {UNIT_W:g}/{UNIT_L:g}, about 2.65 kohm: with them R spans 0.71 to 1.40 of R for 100 kHz at",
+        "* tt, which the temperature-tracked code needs at both ends. N0 = R(255)/Ru + 255 is about 517.",
+        "* At 1.41 um a unit's sigma is about 0.7%, so the 127 to 128 carry, which swaps 255 units,",
         "* keeps its step within 0.5 to 1.5 of the mean one by more than four sigma.",
         f"* switches {SWITCH_W:g}/{SWITCH_L:g}: under 40 ohm at ss, -40 C with the source at 0.3 V, so the six",
         "* closed switches that a major carry adds stay under a tenth of a step; at l=0.15 an off switch leaks",

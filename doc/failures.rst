@@ -233,3 +233,17 @@ A ladder section one unit short passes LVS
    script reads the units of each section from the netlist and stops when
    a section does not hold 2^k units. The units of each section in the
    first extraction of the ladder were counted from its netlist.
+
+Oscillator periods 0.23% short at the default tolerance
+   With ``reltol=1e-4`` and a 20 ns maximum step, the periods of one
+   oscillator run at tt, 55 C, default code, jumped between 10.409 and
+   10.434 us from cycle to cycle, and frequencies over a few cycles came out
+   up to 0.23% high. The drift at fixed codes scattered by 0.2 to 0.3%
+   between neighbouring codes, and the supply change at ff_hot read 0.95%
+   where it is 1.09%. With a 5 ns step, ``reltol=1e-5`` or ``reltol=3e-5``
+   every cycle agrees within 0.001 us at 10.433 us. The decks that measure a
+   frequency (osc, core_osc, supply, temp, and the oscillator runs of the
+   trim, drift and model benches) set ``reltol=3e-5`` in their control
+   blocks, which costs about a third more time. The wake, code-step and
+   start-up decks keep 1e-4, since their figures are times and phase shares
+   with margins far above that error.

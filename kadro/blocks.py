@@ -279,11 +279,59 @@ def trim_register(code):
     return "\n".join(lines)
 
 
-def bias_deck(header, netlist, codes):
-    decoded = "\n".join(
+def decoded_trim_gates():
+    """Trim gates from the voltage of node code, of either sign, so that one dc sweep steps through the codes."""
+    return "\n".join(
         f"btrim{bit} trim{bit} 0 v = {{vccd}} * (floor((abs(v(code)) + 0.5) / {2 ** bit})"
         f" - 2 * floor((abs(v(code)) + 0.5) / {2 ** (bit + 1)}))"
         for bit in range(BITS))
+
+
+def ladder_deck(header, netlist, temperatures, supply):
+    """R at every code, biased by the reference at supply, one dc sweep at each temperature into ladder_T.txt."""
+    sweeps = "\n".join(f"option temp={temperature:g}\ndc vcode {start} {stop} 1\n"
+                        f"let resistance = v(ladder) / i(vsense)\n"
+                        f"wrdata {ladder_record(temperature, direction)} resistance v(vn) v(vbp) v(ref_ok)"
+                        for temperature in temperatures
+                        for direction, start, stop in (("up", 0, CODES - 1), ("down", 1 - CODES, 0)))
+    return f"""* kadro block runs: the ladder at every code
+.include {header}
+.include {netlist}
+{resistor_cell(netlist)}
+
+vsupply vdd 0 {supply:g}
+vdigital vdig 0 {supply:g}
+ven en 0 {supply:g}
+
+xref vdd 0 en vbp vbc vn ref_ok kadro_ref
+xmirror vdd 0 en vbp vbc vn ichg idet1 idet2 kadro_mirror
+vsense vn ladder 0
+xres 0 ladder {trim_pins()} kadro_res
+vcharge ichg 0 0.45
+vdetector1 idet1 0 0.6
+vdetector2 idet2 0 0.6
+
+vcode code 0 0
+{decoded_trim_gates()}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+{sweeps}
+quit
+.endc
+.end
+"""
+
+
+def ladder_record(temperature, direction):
+    return f"ladder_{'m' if temperature < 0 else ''}{abs(temperature):g}c_{direction}.txt"
+
+
+def bias_deck(header, netlist, codes):
+    decoded = decoded_trim_gates()
     trips = "\n".join(f"alter vcode dc={code}\ndc vin $lowest $highest 0.001\n"
                       f"wrdata trip_{code}.txt v(trip1) v(vn) v(vbp) v(ref_ok)"
                       for code in codes)
@@ -383,16 +431,21 @@ quit
 
 def oscillator_deck(header, netlist, stop, code, record="osc.txt", points=None):
     """kadro_osc at one code: one run at the corner into record, or one run at each (temperature, supply,
-    record) of points, with both supplies following the point."""
+    record) of points, with both supplies following the point. A point of four entries adds its own code."""
     if points is None:
         runs = [f"tran 20n {stop * 1e6:.6g}u 0 20n\nwrdata {record} v(osc)"]
     else:
-        runs = [f"""option temp={temperature:g}
+        runs = []
+        for point in points:
+            temperature, supply, name = point[:3]
+            bits = "".join(f"alter vbit{bit} dc={supply * (point[3] >> bit & 1):g}\n" for bit in range(BITS)) \
+                if len(point) > 3 else ""
+            runs.append(f"""option temp={temperature:g}
 alter vdda dc={supply:g}
 alter vdig dc={supply:g}
 alter @ven[pwl] = [ 0 {supply:g} 1u {supply:g} 1.001u 0 ]
-tran 20n {stop * 1e6:.6g}u 0 20n
-wrdata {name} v(osc)""" for temperature, supply, name in points]
+{bits}tran 20n {stop * 1e6:.6g}u 0 20n
+wrdata {name} v(osc)""")
     newline = "\n"
     return f"""* kadro oscillator, transistors, at trim code {code}
 .include {header}
@@ -411,6 +464,8 @@ croute osc_out 0 20f
 
 .control
 set num_threads=1
+* At reltol=1e-4 some cycles come out 0.23% short, so the period is taken at 3e-5
+option reltol=3e-5
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -463,6 +518,25 @@ def bias_figures(folder, header, netlist, supply, default, codes):
     resistance, vn = ladder_points(sweeps)
     fit = ladder_fit(np.arange(CODES), resistance, vn)
     return BiasFigures(point["v(vn)"], trips, fit, resistance, vn)
+
+
+def ladder_resistance(folder, header, netlist, temperatures, supply):
+    """R at every code at each temperature, each code from a sweep in which the reference runs there."""
+    folder = Path(folder)
+    simulate(folder, "ladder", ladder_deck(header, netlist, temperatures, supply))
+    resistance = {}
+    for temperature in temperatures:
+        sweeps = []
+        for direction in ("up", "down"):
+            table = read_wrdata(folder / ladder_record(temperature, direction), scale="v-sweep")
+            runs = running(table.column("v(vn)"), table.column("v(vbp)"), table.column("v(ref_ok)"), supply)
+            sweeps.append({"code": table.scale, "resistance": table.column("resistance"), "vn": table.column("v(vn)"),
+                           "runs": runs})
+        try:
+            resistance[temperature] = ladder_points(sweeps)[0]
+        except MeasureError as error:
+            raise MeasureError(f"{temperature:g} C: {error}") from None
+    return resistance
 
 
 def ramp_run(folder, header, netlist, code, vtrip, supply):

@@ -1,48 +1,103 @@
+import math
 from dataclasses import dataclass
+
+import numpy as np
 
 from kadro.errors import MeasureError
 
 BITS = 8
 CODES = 2 ** BITS
 TOP = CODES - 1
+FRACTION_BITS = 2
 
 
 @dataclass
 class TrimResult:
-    code: int
-    frequency: float
+    quarters: int
     frequencies: dict
+    batches: int
 
-    def error_pct(self, target):
-        return 100 * (self.frequency - target) / target
+    @property
+    def code27(self):
+        return self.quarters / (1 << FRACTION_BITS)
 
 
-def successive_approximation(measure, target):
-    """A tester's trim: the bits from the top, each kept while the frequency stays at or under target, then the
-    nearer of that code and the next one up. measure(code) gives the frequency, which must rise with the code."""
+def predicted_code(resistance, default, frequency, target):
+    """The code whose R is R(default) * frequency / target, as if the frequency ran as 1/R."""
+    resistance = np.asarray(resistance, dtype=float)
+    if resistance.shape != (CODES,) or not np.all(np.diff(resistance) < 0):
+        raise MeasureError(f"the ladder is given at {resistance.size} codes, or its R does not fall with every code")
+    wanted = resistance[default] * frequency / target
+    return int(np.argmin(np.abs(resistance - wanted)))
+
+
+def fractional_quarters(code, low, high, target):
+    """code27 in quarters, from the frequencies at code and code + 1 either side of target, rounded half up."""
+    if not low <= target <= high or not low < high:
+        raise MeasureError(f"codes {code} and {code + 1} give {low:.6g} and {high:.6g}, which do not bracket {target:.6g}")
+    quarters = 1 << FRACTION_BITS
+    return (code << FRACTION_BITS) + math.floor(quarters * (target - low) / (high - low) + 0.5)
+
+
+def production_trim(measure, resistance, default, target, batches=4):
+    """A tester's trim: one run at the default code, the code that the ladder's R(code) predicts and its neighbours in
+    one batch, then, while no two neighbouring codes bracket target, the pair that a secant in log f against log R
+    predicts, up to batches in all. measure(codes) runs a batch and gives their frequencies, which must rise with the
+    code. The result holds code27 in quarters, interpolated between the bracketing pair, or an end of the range."""
+    resistance = np.asarray(resistance, dtype=float)
     frequencies = {}
+    count = 0
 
-    def at(code):
-        if code not in frequencies:
-            frequencies[code] = float(measure(code))
-            if not frequencies[code] > 0:
-                raise MeasureError(f"code {code} gives a frequency of {frequencies[code]:g}")
-        return frequencies[code]
+    def run(codes):
+        nonlocal count
+        fresh = [code for code in dict.fromkeys(codes) if 0 <= code <= TOP and code not in frequencies]
+        if not fresh:
+            raise MeasureError(f"the search asks again for measured codes {sorted(set(codes))}")
+        if count == batches:
+            raise MeasureError(f"no two neighbouring codes bracket {target:.6g} after {batches} batches: "
+                               + ", ".join(f"{code}: {frequencies[code]:.6g}" for code in sorted(frequencies)))
+        values = [float(value) for value in measure(fresh)]
+        count += 1
+        if len(values) != len(fresh):
+            raise MeasureError(f"a batch of {len(fresh)} codes gave {len(values)} frequencies")
+        for code, value in zip(fresh, values):
+            if not value > 0:
+                raise MeasureError(f"code {code} gives a frequency of {value:g}")
+            frequencies[code] = value
+        measured = sorted(frequencies)
+        if any(frequencies[a] >= frequencies[b] for a, b in zip(measured, measured[1:])):
+            raise MeasureError("the frequency does not rise with the code: "
+                               + ", ".join(f"{code}: {frequencies[code]:.6g}" for code in measured))
 
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | 1 << bit
-        if at(trial) <= target:
-            code = trial
+    run([default])
+    guess = predicted_code(resistance, default, frequencies[default], target)
+    run([code for code in (guess - 1, guess, guess + 1) if code != default])
+    while True:
+        if 0 in frequencies and frequencies[0] > target:
+            return TrimResult(0, dict(frequencies), count)
+        if TOP in frequencies and frequencies[TOP] <= target:
+            return TrimResult(TOP << FRACTION_BITS, dict(frequencies), count)
+        for code in sorted(frequencies):
+            if code + 1 in frequencies and frequencies[code] <= target < frequencies[code + 1]:
+                quarters = fractional_quarters(code, frequencies[code], frequencies[code + 1], target)
+                return TrimResult(quarters, dict(frequencies), count)
 
-    # the search never runs code 0 itself, and keeps the last code on the low side
-    candidates = [code, code + 1] if code < TOP else [code - 1, code]
-    low, high = (at(candidate) for candidate in candidates)
-    if not high > low:
-        raise MeasureError(f"the frequency does not rise from code {candidates[0]} ({low:.6g}) "
-                           f"to code {candidates[1]} ({high:.6g})")
-    chosen = min(candidates, key=lambda candidate: (abs(at(candidate) - target), candidate))
-    return TrimResult(chosen, at(chosen), dict(frequencies))
+        # secant through the nearest codes below and above, or the two nearest on one side
+        below = [code for code in frequencies if frequencies[code] <= target]
+        above = [code for code in frequencies if frequencies[code] > target]
+        if below and above:
+            pair = (max(below), min(above))
+        else:
+            side = sorted(below or above, key=lambda code: abs(math.log(frequencies[code] / target)))
+            pair = tuple(side[:2]) if len(side) > 1 else (side[0], side[0] + (1 if below else -1))
+            if len(side) == 1:
+                run([min(max(pair[1], 0), TOP)])
+                continue
+        first, second = pair
+        slope = math.log(frequencies[second] / frequencies[first]) / math.log(resistance[second] / resistance[first])
+        wanted = resistance[first] * (target / frequencies[first]) ** (1 / slope)
+        guess = int(np.argmin(np.abs(resistance - wanted)))
+        run([guess, guess + 1] if resistance[guess] > wanted else [guess - 1, guess])
 
 
 def worst_error_pct(frequencies, target):

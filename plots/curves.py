@@ -2,7 +2,8 @@
 """Usage: curves.py CONFIG RUN_FOLDER OUTPUT_FOLDER
 
 Draws the datasheet's curves from a signoff run of plots/curves.toml:
-waves.png, freq.png, code.png and wake.png."""
+waves.png, freq.png, code.png, wake.png and trim.png."""
+import json
 import argparse
 import csv
 import math
@@ -14,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kadro import post
+from kadro import post, tracking
 from kadro.edges import find_edges
 from kadro.errors import MeasureError
 from kadro.wrdata import read_wrdata
@@ -24,6 +25,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 WAVES = ["v(xdut.xcore.c1)", "v(xdut.xcore.c2)", "v(xdut.xcore.trip1)", "v(xdut.xcore.trip2)", "v(osc)"]
 WAKE = ["v(pd)", "v(osc)", "v(ready)", "v(clk)"]
 SWEEPS = {"freq_vdd": "vdd", "freq_temp": "temp", "freq_code": "trim_code"}
+TRIM_TEMPERATURES = (-40, -20, 0, 27, 45, 65, 85)
+TARGET_KHZ = 100
 
 
 class CurveError(Exception):
@@ -96,6 +99,32 @@ def sweep_points(path, row, corner, condition, expected):
     return np.array(expected, dtype=float), np.array([found[setting] for setting in expected])
 
 
+def tracked_points(path, supply, temperatures, constants):
+    """The error against 100 kHz at each temperature at supply, with the tracked code and with the 27 C code, from
+    one trim run's trim.json."""
+    try:
+        data = json.loads(Path(path).read_text())
+        quarters = data["quarters"]
+        runs = {(float(t), float(v), int(code)): float(f) for t, v, code, f in data["runs"]}
+    except FileNotFoundError:
+        raise CurveError(f"{path}: no such file") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CurveError(f"{path}: cannot be read ({error})") from None
+    try:
+        code27 = constants.code(constants.reference_temp, quarters)
+        codes = [(constants.code(temperature, quarters), code27) for temperature in temperatures]
+    except MeasureError as error:
+        raise CurveError(f"{path}: {error}") from None
+    errors = []
+    for temperature, pair in zip(temperatures, codes):
+        found = [runs.get((float(temperature), float(supply), code)) for code in pair]
+        if None in found:
+            raise CurveError(f"{path}: no run at {temperature} C, {supply:g} V with code {pair[found.index(None)]}")
+        errors.append([100 * (frequency / 1e3 - TARGET_KHZ) / TARGET_KHZ for frequency in found])
+    tracked, fixed = np.array(errors).T
+    return np.array(temperatures, dtype=float), tracked, fixed
+
+
 def read_run(config, run):
     corners, rows = read_config(config)
     typical = corners[TYPICAL]
@@ -117,6 +146,13 @@ def read_run(config, run):
     data["freq"] = {row: {corner: sweep_points(values, row, corner, condition, rows[row]["at"][condition])
                           for corner in CORNERS}
                     for row, condition in SWEEPS.items()}
+    try:
+        constants = tracking.load()
+    except MeasureError as error:
+        raise CurveError(str(error)) from None
+    data["trim"] = {corner: tracked_points(Path(run) / "spec" / "tracked" / corner / "trim.json", corners[corner]["vdd"],
+                                           TRIM_TEMPERATURES, constants)
+                    for corner in CORNERS}
     return data
 
 
@@ -179,6 +215,24 @@ def draw(data, output):
     figure.suptitle("kadro_osc frequency against trim code at the locked corners, extracted core; dashed: 100 kHz",
                     fontsize=10)
     save(figure, "code.png")
+
+    # trimmed error against temperature
+    figure, axis = plt.subplots(figsize=(8, 3.6), constrained_layout=True)
+    for index, corner in enumerate(CORNERS):
+        temperatures, tracked, fixed = data["trim"][corner]
+        color = f"C{index}"
+        axis.plot(temperatures, tracked, marker="o", markersize=3, linewidth=1.2, color=color,
+                  label=f"{corner}, tracked code")
+        axis.plot(temperatures, fixed, marker="o", markersize=3, linewidth=1.0, color=color, linestyle=":",
+                  label=f"{corner}, 27 C code alone")
+    for limit in (-1, 1):
+        axis.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("error against 100 kHz (%)")
+    axis.legend(loc="lower left", fontsize=7, ncol=3)
+    figure.suptitle("kadro_osc trimmed at 27 C, 1.8 V, each corner at its own supply, extracted core; dashed: 1%",
+                    fontsize=10)
+    save(figure, "trim.png")
 
     # wake-up sequence
     time, columns = data["wake"]

@@ -1,10 +1,13 @@
 import importlib.util
+import json
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from kadro import tracking
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("curves", ROOT / "plots/curves.py")
@@ -84,3 +87,32 @@ def test_waves_without_the_core_nodes_are_refused(tmp_path):
     assert result.returncode != 0
     assert "no column v(xdut.xcore.c1)" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def trim_run(folder, runs, quarters=600):
+    path = folder / "trim.json"
+    path.write_text(json.dumps({"quarters": quarters, "code27": quarters / 4, "runs": runs}))
+    return path
+
+
+def test_tracked_points_pair_each_temperature_with_both_codes(tmp_path):
+    constants = tracking.load(ROOT / "tests/cases/tracking/linear.toml")
+    # the linear drift moves code 150 to 138 at -40 C and 160 at 85 C
+    path = trim_run(tmp_path, [[-40, 1.8, 138, 100.2e3], [-40, 1.8, 150, 102.0e3], [27, 1.8, 150, 99.9e3],
+                               [85, 1.8, 160, 99.5e3], [85, 1.8, 150, 97.0e3]])
+    temperatures, tracked, fixed = curves.tracked_points(path, 1.8, (-40, 27, 85), constants)
+    assert list(temperatures) == [-40, 27, 85]
+    assert tracked == pytest.approx([0.2, -0.1, -0.5])
+    assert fixed == pytest.approx([2.0, -0.1, -3.0])
+
+
+@pytest.mark.parametrize("runs, words", [
+    ([[-40, 1.8, 150, 102.0e3], [27, 1.8, 150, 99.9e3]], "no run at -40 C, 1.8 V with code 138"),
+    ([[-40, 1.8, "x", 102.0e3]], "cannot be read"),
+])
+def test_tracked_points_refuse_missing_runs(tmp_path, runs, words):
+    constants = tracking.load(ROOT / "tests/cases/tracking/linear.toml")
+    with pytest.raises(curves.CurveError, match=words):
+        curves.tracked_points(trim_run(tmp_path, runs), 1.8, (-40, 27), constants)
+    with pytest.raises(curves.CurveError, match="no such file"):
+        curves.tracked_points(tmp_path / "absent.json", 1.8, (-40, 27), constants)

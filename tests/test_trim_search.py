@@ -1,71 +1,85 @@
+import numpy as np
 import pytest
 
 from kadro import MeasureError
-from kadro.trim import successive_approximation, worst_error_pct
+from kadro.trim import CODES, fractional_quarters, predicted_code, production_trim, worst_error_pct
+
+CODE = np.arange(CODES)
+# a ladder of 700 kohm at code 255 and 2.65 kohm a code
+LADDER = 700e3 + (CODES - 1 - CODE) * 2.65e3
 
 
-def linear(start, step):
-    """A part whose frequency rises by step at each code from start at code 0, with a count of runs."""
-    runs = []
+def part(code, fraction, exponent=1.0):
+    """A part whose frequency runs as R**-exponent and crosses 100 kHz fraction of a code above code, with its batches."""
+    resistance = LADDER[code] - fraction * 2.65e3
+    batches = []
 
-    def measure(code):
-        runs.append(code)
-        return start + step * code
-    return measure, runs
-
-
-@pytest.mark.parametrize("start, step, code", [
-    # 100 kHz falls 0.3 of a step above code 90, so the lower code is nearer
-    (90e3, (100e3 - 90e3) / 90.3, 90),
-    # 100 kHz falls 0.7 of a step above code 90, so the upper code is nearer
-    (90e3, (100e3 - 90e3) / 90.7, 91),
-])
-def test_nearer_neighbour_either_side(start, step, code):
-    measure, runs = linear(start, step)
-    result = successive_approximation(measure, 100e3)
-    assert result.code == code
-    assert result.frequency == pytest.approx(start + step * code)
-    assert len(runs) == len(set(runs)) and len(runs) <= 10
+    def measure(codes):
+        batches.append(list(codes))
+        return [100e3 * (resistance / LADDER[c]) ** exponent for c in codes]
+    return measure, batches
 
 
-def test_search_follows_the_bits():
-    # 100 kHz between codes 171 and 172 (1010 1011 and 1010 1100)
-    measure, runs = linear(80e3, 20e3 / 171.25)
-    result = successive_approximation(measure, 100e3)
-    assert result.code == 171
-    assert runs[:8] == [128, 192, 160, 176, 168, 172, 170, 171]
+@pytest.mark.parametrize("fraction, quarters", [(0.3, 4 * 150 + 1), (0.7, 4 * 150 + 3), (0.05, 4 * 150), (0.95, 4 * 151)])
+def test_prediction_confirmed_in_one_batch(fraction, quarters):
+    measure, batches = part(150, fraction)
+    result = production_trim(measure, LADDER, 135, 100e3)
+    assert result.quarters == quarters
+    nearest = 150 + round(fraction)
+    assert batches == [[135], [nearest - 1, nearest, nearest + 1]]
+    assert result.batches == 2
+
+
+def test_secant_when_the_prediction_misses():
+    # the frequency runs as R**-0.8, so a 1/R prediction from code 40 lands codes short
+    measure, batches = part(150, 0.4, exponent=0.8)
+    result = production_trim(measure, LADDER, 40, 100e3)
+    assert result.quarters == 4 * 150 + 2
+    assert 3 <= len(batches) <= 4
+    assert all(len(set(batch)) == len(batch) for batch in batches)
 
 
 def test_ends_of_the_range():
-    measure, _ = linear(101e3, 100.0)
-    assert successive_approximation(measure, 100e3).code == 0
-    measure, _ = linear(50e3, 100.0)
-    assert successive_approximation(measure, 100e3).code == 255
+    measure, _ = part(0, 0.0)
+    fast = lambda codes: [value * 1.01 for value in measure(codes)]
+    assert production_trim(fast, LADDER, 135, 100e3).quarters == 0
+    measure, _ = part(255, 0.0)
+    slow = lambda codes: [value * 0.99 for value in measure(codes)]
+    assert production_trim(slow, LADDER, 135, 100e3).quarters == 4 * 255
 
 
-def test_falling_frequency_is_refused():
-    measure, _ = linear(130e3, -200.0)
+def test_a_falling_frequency_is_refused():
+    measure, _ = part(150, 0.5)
     with pytest.raises(MeasureError, match="does not rise"):
-        successive_approximation(measure, 100e3)
+        production_trim(lambda codes: [1 / value for value in measure(codes)], LADDER, 135, 100e3)
 
 
-def test_stopped_oscillator_is_refused():
-    def measure(code):
-        if code == 128:
-            raise MeasureError("osc shows 0 whole cycles after 10 us, fewer than 3")
-        return 90e3 + code * 50
-    with pytest.raises(MeasureError, match="0 whole cycles"):
-        successive_approximation(measure, 100e3)
-    with pytest.raises(MeasureError, match="frequency of 0"):
-        successive_approximation(lambda code: 0.0, 100e3)
+@pytest.mark.parametrize("answer, message", [
+    (lambda codes: [100e3] * (len(codes) + 1), "gave"),
+    (lambda codes: [0.0] * len(codes), "frequency of 0"),
+])
+def test_bad_batches_refused(answer, message):
+    with pytest.raises(MeasureError, match=message):
+        production_trim(answer, LADDER, 135, 100e3)
 
 
-@pytest.mark.parametrize("frequencies, worst", [([99.5e3, 100.2e3, 100.9e3], 0.9), ([100.9e3, 100.2e3, 99.0e3], -1.0)])
-def test_worst_error_either_order(frequencies, worst):
-    assert worst_error_pct(frequencies, 100e3) == pytest.approx(worst)
-    assert worst_error_pct(frequencies[::-1], 100e3) == pytest.approx(worst)
+def test_search_bounded_by_batches():
+    measure, _ = part(150, 0.4, exponent=0.8)
+    with pytest.raises(MeasureError, match="after 2 batches"):
+        production_trim(measure, LADDER, 40, 100e3, batches=2)
 
 
-def test_no_frequency_is_refused():
-    with pytest.raises(MeasureError, match="no frequency"):
+def test_prediction_and_interpolation():
+    assert predicted_code(LADDER, 135, 100e3 * LADDER[150] / LADDER[135], 100e3) == 150
+    with pytest.raises(MeasureError, match="does not fall"):
+        predicted_code(LADDER[::-1], 135, 100e3, 100e3)
+    assert fractional_quarters(10, 99e3, 101e3, 100e3) == 42
+    with pytest.raises(MeasureError, match="do not bracket"):
+        fractional_quarters(10, 101e3, 102e3, 100e3)
+
+
+def test_worst_error_keeps_its_sign():
+    assert worst_error_pct([100.5e3, 99.2e3], 100e3) == pytest.approx(-0.8)
+    assert worst_error_pct([99.2e3, 100.9e3], 100e3) == pytest.approx(0.9)
+    with pytest.raises(MeasureError):
         worst_error_pct([], 100e3)

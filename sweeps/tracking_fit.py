@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Usage: tracking_fit.py CONFIG RUN_FOLDER CONSTANTS RECORD [--command TEXT]
+
+Fits the temperature-tracked code on the drift runs of a signoff run of CONFIG: for every corner, code and
+temperature, the relative change of R that brings the frequency back to its 27 C value, over N0 - code units.
+Writes the controller's integer constants to CONSTANTS and the fit with its residuals to RECORD."""
+import argparse
+import datetime
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kadro import tracking
+from kadro.errors import MeasureError
+from kadro.trim import TOP
+
+REFERENCE = 27
+FRACTION_BITS = 2
+SCALE_BITS = 40
+
+# powers of t = T - 27 and of the code in d(T, code); every term carries t, so d(27, code) = 0
+TERMS = ((1, 0), (1, 1), (2, 0), (2, 1))
+
+
+def read_runs(config, run):
+    try:
+        corners = [corner["name"] for corner in tomllib.loads(Path(config).read_text())["corner"]]
+    except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{config}: no corners to read ({error})") from None
+    runs = {}
+    for corner in corners:
+        path = Path(run) / "spec" / "drift" / corner / "drift.json"
+        try:
+            runs[corner] = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise MeasureError(f"{path}: no such file, so corner {corner} left no drift run") from None
+        except json.JSONDecodeError as error:
+            raise MeasureError(f"{path}: not JSON ({error})") from None
+        if sorted(runs[corner]) != ["codes", "freq_khz", "r_all_kohm", "r_kohm", "supply", "temperatures"]:
+            raise MeasureError(f"{path}: keys {sorted(runs[corner])}")
+    return runs
+
+
+def needed_changes(run):
+    """(t, code, d, k) at every temperature but 27 C and every code of one corner's run, and N0 at 27 C."""
+    temperatures = run["temperatures"]
+    if REFERENCE not in temperatures or len(temperatures) < 3:
+        raise MeasureError(f"the drift run has temperatures {temperatures}, not 27 C and two more")
+    codes = run["codes"]
+    ladder = {int(t): np.asarray(values) * 1e3 for t, values in run["r_all_kohm"].items()}
+    for t, values in ladder.items():
+        if values.shape != (TOP + 1,) or not np.all(np.diff(values) < 0):
+            raise MeasureError(f"the ladder at {t} C is not {TOP + 1} falling values")
+    n0 = lambda t: TOP * ladder[t][0] / (ladder[t][0] - ladder[t][TOP])
+    points = []
+    for temperature in temperatures:
+        if temperature == REFERENCE:
+            continue
+        resistance = ladder[temperature]
+        unit = (resistance[0] - resistance[TOP]) / TOP
+        logs = np.log([resistance[code] for code in codes.values()])
+        frequencies = np.log([run["freq_khz"][label][str(temperature)] for label in codes])
+        curve = np.polyfit(logs, frequencies, 2)
+        for label, code in codes.items():
+            goal = math.log(run["freq_khz"][label][str(REFERENCE)])
+            # the root of the curve at the frequency of 27 C, nearest this code's own R
+            roots = np.roots(curve - np.array([0, 0, goal]))
+            roots = roots[np.isreal(roots)].real
+            if roots.size == 0:
+                raise MeasureError(f"no R at {temperature} C gives the 27 C frequency of code {code}")
+            here = math.log(resistance[code])
+            needed = math.exp(roots[np.argmin(np.abs(roots - here))])
+            slope = -(2 * curve[0] * here + curve[1])
+            points.append((temperature - REFERENCE, code, needed, resistance[code], unit, slope))
+    return points, n0(REFERENCE)
+
+
+def basis(t, code):
+    return np.array([t ** power_t * code ** power_q for power_t, power_q in TERMS], dtype=float)
+
+
+def fit(runs):
+    n0_by_corner = {}
+    points = {}
+    for corner, run in runs.items():
+        points[corner], n0_by_corner[corner] = needed_changes(run)
+    n0 = float(np.mean(list(n0_by_corner.values())))
+    n0_quarters = round(n0 * (1 << FRACTION_BITS))
+    n0 = n0_quarters / (1 << FRACTION_BITS)
+
+    # the d that the formula needs, with the one N0: (needed - R) / (unit (N0 - code))
+    rows, targets, where = [], [], []
+    for corner, entries in points.items():
+        for t, code, needed, resistance, unit, slope in entries:
+            rows.append(basis(t, code))
+            targets.append((needed - resistance) / (unit * (n0 - code)))
+            where.append((corner, t + REFERENCE, code, slope))
+    rows, targets = np.array(rows), np.array(targets)
+    coefficients = np.linalg.lstsq(rows, targets, rcond=None)[0]
+
+    # integer constants for d * 2**SCALE_BITS in powers of t and of code27 in quarters
+    integers = [round(value * 2 ** SCALE_BITS / (1 << FRACTION_BITS) ** power_q)
+                for value, (_, power_q) in zip(coefficients, TERMS)]
+    constants = tracking.Tracking(REFERENCE, FRACTION_BITS, SCALE_BITS, n0_quarters,
+                                  tuple((power_t, power_q, value) for (power_t, power_q), value in zip(TERMS, integers)))
+
+    # residual as a frequency error, the fit's d against the needed one times the slope of f against R
+    residuals = []
+    for (corner, temperature, code, slope), target in zip(where, targets):
+        quarters = code << FRACTION_BITS
+        residuals.append((corner, temperature, code, 100 * slope * (constants.drift(temperature, quarters) - target),
+                          100 * target))
+    return constants, n0_by_corner, residuals
+
+
+def code_range(constants):
+    """The code27 over which the correction stays inside the ladder from -40 to 85 C, from the real formula."""
+    inside = []
+    for quarters in range(constants.quarters_top + 1):
+        code = quarters / (1 << constants.fraction_bits)
+        low = code - (constants.n0_quarters / 4 - code) * constants.drift(-40, quarters)
+        high = code - (constants.n0_quarters / 4 - code) * constants.drift(85, quarters)
+        if low >= -0.5 and high <= TOP + 0.5:
+            inside.append(code)
+    if not inside:
+        raise MeasureError("the correction leaves the ladder at every code27")
+    return min(inside), max(inside)
+
+
+def constants_text(constants, command):
+    lines = [f"# Generated by sweeps/tracking_fit.py from the run of `{command}`; rerun that target to renew it.",
+             "# d(T, q) * 2**scale_bits is the sum of coefficient * (T - reference_temp)**t * q**q over the terms,",
+             "# with q = code27 * 2**fraction_bits and N0 likewise in n0_quarters.",
+             f"reference_temp = {constants.reference_temp}",
+             f"fraction_bits = {constants.fraction_bits}",
+             f"scale_bits = {constants.scale_bits}",
+             f"n0_quarters = {constants.n0_quarters}"]
+    for power_t, power_q, value in constants.terms:
+        lines += ["", "[[term]]", f"t = {power_t}", f"q = {power_q}", f"coefficient = {value}"]
+    return "\n".join(lines) + "\n"
+
+
+def table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + lines:
+        out.append("   * - " + str(row[0]))
+        out += [f"     - {value}" for value in row[1:]]
+    return out
+
+
+def record_text(constants, n0_by_corner, residuals, runs, command):
+    low, high = code_range(constants)
+    worst = max(residuals, key=lambda entry: abs(entry[3]))
+    lines = [".. generated by sweeps/tracking_fit.py from the run in build/sweeps/tracking; rerun the make target to "
+             "renew it", "",
+             f"Made by ``{command}`` on {datetime.date.today().isoformat()}, with kadro_core extracted from its layout "
+             "and every other cell from its schematic. Each of the 15 process and passive corners ran the oscillator "
+             "at codes 0, the default and 255 at 1.8 V from -40 to 85 C, and the ladder at every code at the same "
+             "temperatures.", "",
+             "For each corner, code and temperature the fit takes the R that gives the frequency of 27 C at that "
+             "temperature, from a quadratic in log f against log R through the three codes, and asks d for the "
+             "relative change of R that the one N0 then gives. The residual is the fitted d less the needed one, "
+             "times the slope of log f against log R, as an error of frequency.", "",
+             "Constants (``kadro/tracking.toml``):", ""]
+    lines += table(["Constant", "Value"],
+                   [["N0 (codes)", f"{constants.n0_quarters / 4:g}"]] +
+                   [[f"coefficient of t^{power_t} q^{power_q}", str(value)] for power_t, power_q, value in constants.terms])
+    lines += ["", f"N0 from the ladder at 27 C runs from {min(n0_by_corner.values()):.2f} to "
+              f"{max(n0_by_corner.values()):.2f} codes over the corners. The correction stays inside the ladder "
+              f"from -40 to 85 C for code27 from {low:g} to {high:g}.", "",
+              f"The largest residual is {worst[3]:+.3f}% at {worst[0]}, {worst[1]} C, code {worst[2]}.", "",
+              "Needed relative change of R and residual, by corner:", ""]
+    body = []
+    for corner in runs:
+        entries = [entry for entry in residuals if entry[0] == corner]
+        for entry in entries:
+            body.append([corner, entry[1], entry[2], f"{entry[4]:+.3f}", f"{entry[3]:+.3f}"])
+    lines += table(["Corner", "T (C)", "Code", "needed d (%)", "residual (%)"], body)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config")
+    parser.add_argument("run")
+    parser.add_argument("constants")
+    parser.add_argument("record")
+    parser.add_argument("--command", default="make tracking")
+    arguments = parser.parse_args()
+    try:
+        runs = read_runs(arguments.config, arguments.run)
+        constants, n0_by_corner, residuals = fit(runs)
+        text = constants_text(constants, arguments.command)
+        record = record_text(constants, n0_by_corner, residuals, runs, arguments.command)
+    except MeasureError as error:
+        print(f"tracking_fit: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.constants).write_text(text)
+    tracking.load(arguments.constants)
+    Path(arguments.record).write_text(record)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

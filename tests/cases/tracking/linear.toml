@@ -1,0 +1,10 @@
+# a drift of -2**-11 per degree C at every code, for tests of the controller's arithmetic
+reference_temp = 27
+fraction_bits = 2
+scale_bits = 20
+n0_quarters = 2068
+
+[[term]]
+t = 1
+q = 0
+coefficient = -512

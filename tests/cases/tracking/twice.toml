@@ -1,0 +1,14 @@
+reference_temp = 27
+fraction_bits = 2
+scale_bits = 20
+n0_quarters = 2068
+
+[[term]]
+t = 1
+q = 0
+coefficient = -512
+
+[[term]]
+t = 1
+q = 0
+coefficient = -3
