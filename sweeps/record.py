@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Usage: record.py CONFIG RUN_FOLDER LOG OUTPUT [--command TEXT] [--typical CORNER]
+"""Usage: record.py CONFIG RUN_FOLDER LOG OUTPUT [--command TEXT] [--typical CORNER] [--note TEXT]
 
 Writes the figures of a signoff run of a sweep configuration as
 reStructuredText: signoff's own table of rows with their status, then every
 figure by corner, with every figure that is absent. With --typical, each
 figure also gets its minimum, typical and maximum over the corners, beside
-signoff's own words for each row; a figure absent anywhere then stops the record."""
+signoff's own words for each row; a figure absent anywhere then stops the record.
+With --note, a sentence of the maker's follows the first line, such as the
+state of the netlist that the run was made on."""
 import argparse
 import csv
 import datetime
@@ -227,7 +229,7 @@ def summary(corners, rows, values, words, typical):
     return text
 
 
-def record(config, run, log, output, command, typical=None):
+def record(config, run, log, output, command, typical=None, note=None):
     corners, rows, drawn = read_config(config)
     values = read_values(run)
     status = read_status(run)
@@ -240,6 +242,10 @@ def record(config, run, log, output, command, typical=None):
                 else "every cell from its schematic")
     text += [f"Made by ``{command}`` on {datetime.date.today().isoformat()}, with {netlists}. "
              f"The run ended with ``{last}``.", ""]
+    if note is not None:
+        if not note.strip() or "\n" in note:
+            raise RecordError("a note is one line of text")
+        text += [note.strip(), ""]
     text += ["Rows as signoff judged them:", ""] + table(status[0], status[1:]) + [""]
     if typical:
         text += summary(corners, rows, values, read_words(run), typical)
@@ -259,10 +265,11 @@ def main():
     parser.add_argument("output")
     parser.add_argument("--command", default="make")
     parser.add_argument("--typical", help="corner of the typical column; adds the extremes and signoff's words for each row")
+    parser.add_argument("--note", help="a sentence written after the first line")
     arguments = parser.parse_args()
     try:
         record(arguments.config, arguments.run, arguments.log, arguments.output, arguments.command,
-               arguments.typical)
+               arguments.typical, arguments.note)
     except RecordError as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

@@ -132,6 +132,31 @@ def test_drawn_cells_are_named(tmp_path):
     assert "with kadro_core extracted from its layout, every other cell from its schematic" in (tmp_path / "out.rst").read_text()
 
 
+def run_with_note(folder, note):
+    (folder / "sweep.toml").write_text(CONFIG)
+    (folder / "run" / "spec").mkdir(parents=True)
+    (folder / "run" / "spec" / "values.csv").write_text(VALUES)
+    (folder / "run" / "spec" / "table.md").write_text(TABLE)
+    (folder / "run.log").write_text("SIGNOFF FAIL\n")
+    return subprocess.run([sys.executable, str(ROOT / "sweeps/record.py"), str(folder / "sweep.toml"), str(folder / "run"),
+                           str(folder / "run.log"), str(folder / "out.rst"), "--note", note],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_note_follows_the_first_line(tmp_path):
+    result = run_with_note(tmp_path, "Made on the first ladder.")
+    assert result.returncode == 0, result.stderr
+    lines = (tmp_path / "out.rst").read_text().split("\n")
+    assert lines[2].startswith("Made by ``make``") and lines[4] == "Made on the first ladder."
+
+
+@pytest.mark.parametrize("note", ["", "two\nlines"])
+def test_empty_or_broken_note_is_refused(tmp_path, note):
+    result = run_with_note(tmp_path, note)
+    assert result.returncode != 0 and "one line" in result.stderr
+    assert not (tmp_path / "out.rst").exists()
+
+
 ENUMERATION = """
 [[corner]]
 name = "tt_typ"
