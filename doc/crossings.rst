@@ -4,13 +4,13 @@ Crossings, mismatch and wake cases
 The locked corners pair each process extreme with the supply, temperature
 and passives that make it worst for one figure. The runs recorded here go
 beyond them: the crossings that the specification's ranges allow, thirty
-mismatch samples at each locked corner, and the wake-up from a supply ramp
-and through a VDDA sag. They are too long or too many for CI, so each is a
-make target that runs signoff on a configuration of its own in
-``sweeps/`` and writes its figures, misses included, to ``doc/runs/``.
-Every run below simulates kadro_core extracted from its layout, with the
-mirror and the kit cells from their schematics, at the default trim code
-142.
+mismatch samples at each locked corner, the wake-up from a supply ramp
+and through a VDDA sag, and the reference started in its second state.
+They are too long or too many for CI, so each is a make target that runs
+signoff on a configuration of its own in ``sweeps/`` and writes its
+figures, misses included, to ``doc/runs/``. Every run below but the second
+state simulates kadro_core extracted from its layout, with the mirror and
+the kit cells from their schematics, at the default trim code 142.
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +27,9 @@ mirror and the kit cells from their schematics, at the default trim code
    * - ``make wake-cases``
      - ``sweeps/wake_cases.toml``
      - ``doc/runs/wake_cases.rst``
+   * - ``make second-state``
+     - ``sweeps/second_state.toml``
+     - ``doc/runs/second_state.rst``
 
 Crossings
 ---------
@@ -108,14 +111,61 @@ ready falls on the first falling edge of osc after pd rises, and the
 shortest clk phase is 46.8% of the period (ff_hot).
 
 A sag to 0.8 V is below what the reference stack needs. At tt and ff_hot
-osc itself then falls below the input threshold of the gates on VCCD, so
-the clk pulse that was high ends with it, at 19.7% (tt) and 8.5% (ff_hot)
-of the period. ref_ok reads low too, and ready falls at the next falling
-edge of osc and rises again four cycles after ref_ok returns, which is the
-one drop of ready at tt. At ss_cold both still read high at 0.8 V, so the
-clk pulse stretches over the sag. The qualifier cannot keep a pulse that
-osc itself cuts, so a brown-out of this depth can shorten the last clk
-pulse. These misses are a stated behaviour outside the supply range, not a
-row of the specification.
+osc and ref_ok follow VDDA down and cross the input threshold of the gates
+on VCCD within 0.2 ns of each other, so the clk pulse that was high ends
+there. Which of the two the qualifier takes first decides what follows.
+At tt ref_ok crosses first and clears the count, so the falling edge of
+osc samples a cleared count and ready falls with it, 1 us into the sag.
+That is the one drop of ready at tt, and the pulse ends at 19.7% of the
+period. pd then rises with ready low, so osc_en falls at once, the macro
+stays powered down and ready does not rise again. At ff_hot osc crosses
+first, the flop takes the count and ready stays high through the sag. pd
+then waits for a falling edge of osc, which comes only once VDDA has
+returned: osc reads high again, one clk pulse of 8.5% of the period
+passes, and ready falls at the next falling edge, 9.8 us after pd rose.
+At ss_cold both still read high at 0.8 V, so the clk pulse stretches over
+the sag. The qualifier cannot keep a pulse that osc itself cuts short or
+restarts, so a brown-out of this depth can leave a short last clk pulse.
+
+When VDDA returns at tt with the macro powered down, ref_ok rises with
+VDDA and reads high at the qualifier for 0.6 us, from VDDA at about 0.9 V
+to 1.5 V, before the sense pull-up takes it low. No current flows then.
+The sense node was left low by the running reference, its pull-up gives
+picoamperes under 0.9 V, and its 50 fF capacitor to VDDA lifts it by only
+part of the supply's rise (``failures.rst``, "ref_ok high without current
+after a sag to 0.8 V"). The event times come from the same bench run alone
+with ``signoff sim sweeps/wake_cases.toml wake_sag --corner C --samples 0
+--at sag_v=0.8`` at tt and at ff_hot, whose figures equal the record's.
+These misses are a stated behaviour outside the supply range, not a row
+of the specification.
 
 .. include:: runs/wake_cases.rst
+
+Second state of the reference
+-----------------------------
+
+At fs, -40 C, 1.62 V with low passives the reference has a second DC
+solution near the top of the ladder, with gate2 at the supply, N2 a closed
+switch, ref_ok high and Iref at 0.90 to 0.93 uA against 1.22 to 1.25 uA.
+The bench (``benches/second_state.py``) runs kadro_ref, kadro_res and the
+mirror from their schematics at codes 248 and 255. It steps vbp in 0.2 mV
+steps with the loop through N2 broken, takes the zero of the current into
+vbp where gate2 is at the supply, N2 out of saturation and ref_ok high,
+and solves the operating point from there with the loop closed. A wake
+from power-down at the same code gives the normal Iref. The reference
+then starts at the state's own solution, every node set by ``.ic``, with en
+high, for 100 us: once untouched, and once each with 60 fC into and out
+of vn, a 6 uA pulse of 10 ns at 5 us from an ideal current source. Iref
+has returned once it stays within 1% of normal for the last 10 us of the
+record, and each time runs from 5 us.
+
+Both kicks end the state within 13.5 us. Charge into vn raises N1's
+current and pulls gate2 off the supply with ref_ok high throughout, while
+charge out of vn lets ref_ok fall once for about 0.2 us as the start-up
+fires. Untouched, the state ends after 49.6 us at code 248 and 56.5 us at
+code 255, as the solver's error grows, with one fall of ref_ok at code
+255. The state is therefore unstable, and no change to the design was
+made.
+
+.. include:: runs/second_state.rst
+

@@ -482,6 +482,10 @@ Trim
 .. image:: curves/code.png
    :alt: frequency against trim code at tt, ss_cold and ff_hot
 
+This curve is drawn by ``make curves`` from the freq bench
+(``plots/freq.sp``) of ``plots/curves.toml`` at ten codes, on the
+extracted core.
+
 The ladder bench (``benches/ladder.sp``) biases kadro_res with the
 reference and reads R = vn / I at all 256 codes in one DC sweep. At tt, R
 runs from 1373.3 kohm at code 0 to 721.2 kohm at code 255 in
@@ -586,6 +590,10 @@ Wake-up and power-down
 .. image:: curves/wake.png
    :alt: pd, osc, ready and clk through a wake-up and a shut-down at tt
 
+This curve is drawn by ``make curves`` from the wake bench
+(``benches/wake.sp``) of ``plots/curves.toml`` at tt, on the extracted
+core with the qualifier's RTL cosimulated.
+
 With rst_n high and pd falling, osc_en rises at once. The reference starts
 and ref_ok rises within about 0.2 us, C1 ramps from zero, and osc rises at
 the end of a full first half period. ready rises on the falling edge of osc
@@ -640,6 +648,9 @@ are recorded in ``crossings.rst`` and ``runs/``. Thirty samples at tt give
 .. image:: curves/freq.png
    :alt: frequency against supply and temperature at tt, ss_cold and ff_hot
 
+This curve is drawn by ``make curves`` from the freq bench
+(``plots/freq.sp``) of ``plots/curves.toml``, on the extracted core.
+
 The curves above sweep one condition at a time and keep the passives of
 each corner, so ff_hot crosses 125 kHz when it is cold, as the enumeration
 records for its low-passive points.
@@ -652,7 +663,10 @@ assumes the detector's drain is pulled by its whole transconductance. The
 current-starved detector has zero net current at its trip, and its drain,
 about 55 fF with the drains of the 64 um detector-bias cascodes, moves only
 as the ramp overdrives it. The model bench measures the delay from the
-trip to the edge of osc at the running slope:
+trip to the edge of osc at the running slope. ``make detector-delay``
+runs that bench at each locked corner and computes eq. (30) from the
+same run's figures (``runs/detector_delay.rst``), with kadro_core
+extracted for the delay and the frequency:
 
 .. list-table::
    :header-rows: 1
@@ -663,12 +677,12 @@ trip to the edge of osc at the running slope:
      - ff_hot
    * - eq. (30) with a 25 fF node, share of the period (%)
      - 1.99
-     - 1.42
-     - 2.60
+     - 1.43
+     - 2.62
    * - eq. (30) with a 55 fF node (%)
      - 2.95
-     - 2.11
-     - 3.86
+     - 2.13
+     - 3.88
    * - measured td, each half period (ns)
      - 335
      - 458
@@ -678,9 +692,10 @@ trip to the edge of osc at the running slope:
      - 7.26
      - 6.37
 
-Eq. (30) is taken with k = 0.7, Vth at the detector's trip, Id at the
-detector bias, the corner's supply and temperature and the measured
-frequency. Unlike the estimate, the measured delay grows at cold, where it
+Eq. (30) is taken with k = 0.7, Vth at the detector's trip and Id at
+Iref = Vgs1/R, which the detector bias copies, both at the default code,
+with the corner's supply and temperature and the transistor frequency.
+Unlike the estimate, the measured delay grows at cold, where it
 offsets part of R's temperature coefficient, so the detector is judged on
 the untrimmed window, the supply change and the drift rather than on its
 delay.
@@ -711,15 +726,24 @@ Supply sags
 -----------
 
 A sag of VDDA to 1.2 V for 20 us is ridden through at every corner, and
-osc keeps its phases (46.8% at worst, ff_hot). A sag to 0.8 V collapses
-the reference. At tt and ff_hot, osc itself then reads low at the
-qualifier's inputs, so the clk pulse that was high ends with it, at 19.7%
-(tt) and 8.5% (ff_hot) of the period. ref_ok reads low too, so ready falls
-at the next falling edge of osc and returns four cycles after ref_ok. At
-ss_cold both still read high, and the clk pulse stretches over the sag. A
-brown-out of this depth can therefore shorten the last clk pulse, which
-no qualifier can keep whole when osc itself falls. The records are in
-``crossings.rst``, from ``make wake-cases``.
+osc keeps its phases (46.8% at worst, ff_hot). In each sag case pd rises
+10 us into the sag, so the case ends in a shut-down. A sag to 0.8 V
+collapses the reference. At tt and ff_hot, osc and ref_ok fall with VDDA
+and read low at the qualifier's inputs within 0.2 ns of each other, so
+the clk pulse that was high ends there. At tt ref_ok comes first, so
+ready falls with that edge of osc and the pulse ends at 19.7% of the
+period. pd then powers the macro down with ready low, so ready does not
+rise again. At ff_hot osc
+comes first and ready stays high through the sag. Its shut-down waits for
+the return of VDDA, when osc runs again for one clk pulse of 8.5% of the
+period before the next falling edge takes pd. At ss_cold both still read
+high, and the clk pulse stretches over the sag. A brown-out of this depth
+can therefore leave a short last clk pulse, which no qualifier can keep
+whole when osc itself falls. At tt, as VDDA returns with the macro
+powered down, ref_ok reads high for 0.6 us with no current, from VDDA at
+about 0.9 to 1.5 V. The record is ``runs/wake_cases.rst``, from ``make
+wake-cases``, and ``crossings.rst`` gives the order of events from the
+same bench at tt and ff_hot.
 
 Integration
 -----------
@@ -870,5 +894,6 @@ Curves
    :alt: c1, c2, trip1, trip2 and osc over two periods at tt
 
 The ramps of c1 and c2, the detector outputs and osc over two periods at
-tt, on the extracted core, from ``make curves``. ``curves/README.rst``
-names the run of each curve.
+tt. This curve is drawn by ``make curves`` from the waves bench
+(``plots/waves.sp``) of ``plots/curves.toml``, on the extracted core.
+``curves/README.rst`` gives the content and corners of each curve.

@@ -424,12 +424,16 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
      - The model bench's delay at the running slope at each corner.
    * - 40
      - At fs, -40 C, 1.62 V with low passives, a DC sweep of the reference
-       over the codes lands near codes 224 to 248 on a second state with
-       gate2 at VDD and vbp near vn.
+       over the codes lands near the top of the ladder on a second state
+       with gate2 at VDD and vbp near vn, ref_ok high and Iref 0.925 uA
+       against 1.253 uA at code 255.
      - low
      - None in the circuit. Started from power-down the reference leaves
        the state: the macro runs at 175.7 kHz at code 236 there, and wakes
-       with ready in 23.7 us. The model's ladder run sweeps both ways and
-       keeps points where N2 is saturated.
+       with ready in 23.7 us. Started in the state, the reference leaves it
+       within 13.5 us of a 60 fC kick on vn either way (``failures.rst``,
+       "Second state of the reference"). The model's ladder run sweeps both
+       ways and keeps points where N2 is saturated.
      - ``signoff sim sweeps/enumeration.toml osc`` and ``wake`` at that
-       point with trim_code 236.
+       point with trim_code 236; ``make second-state``
+       (``runs/second_state.rst``) at codes 248 and 255.

@@ -233,3 +233,30 @@ A ladder section one unit short passes LVS
    script reads the units of each section from the netlist and stops when
    a section does not hold 2^k units. The units of each section in the
    first extraction of the ladder were counted from its netlist.
+
+Second state of the reference at fs, -40 C, 1.62 V with low passives
+   A DC sweep of the reference over the codes at that point lands near the
+   top of the ladder on a second solution, with gate2 at the supply, ref_ok
+   high and Iref 0.925 uA at code 255 against 1.253 uA. With gate2 at the
+   supply N2 is a closed switch from vbp to vn, P1 is driven into triode
+   with 4 mV across it, and P1's cascode alone sets the current through
+   vbc, which the bias leg takes from vn. That loop crosses once more about
+   3 mV of vbp above the level at which ref_ok falls, so current flows and
+   ref_ok high is true there. ``make second-state`` (``runs/second_state.rst``)
+   finds the solution at codes 248 and 255 with vbp held, starts the
+   reference in it with en high, and kicks vn. The state is unstable: 60 fC
+   into vn ends it in 13.2 to 13.5 us with ref_ok high throughout, and 60 fC
+   out of vn in 11.3 to 11.9 us with one fall of ref_ok as the start-up
+   fires. Untouched, the solver's own error ends it after 49.6 to 56.5 us.
+   The design is unchanged, and the run is recorded.
+
+ref_ok high without current after a sag to 0.8 V
+   In the wake_sag case at tt with the sag at 0.8 V, pd powers the macro
+   down during the sag. As VDDA returns, ref_ok rises with it and reads
+   high at the qualifier for 0.6 us, from VDDA at about 0.9 V to 1.5 V,
+   while en is low and no current flows. The running reference had left
+   the sense node low, its pull-up gives picoamperes under 0.9 V, and the
+   50 fF capacitor to VDDA lifts it by only part of the supply's rise. The
+   qualifier is unaffected there, since osc_en is low and osc is still.
+   It is not repaired in this revision. The event times come from
+   ``signoff sim sweeps/wake_cases.toml wake_sag --at sag_v=0.8`` at tt.
