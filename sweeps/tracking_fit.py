@@ -81,28 +81,68 @@ def needed_changes(run):
     return points, n0(REFERENCE)
 
 
+def trimmed_points(run, target_khz=100.0):
+    """The code that gives target_khz at 27 C, from a quadratic in log f against log R through the three codes and
+    the ladder, and the needed change of R at that code at every other temperature, quadratic in the code."""
+    points, _ = needed_changes(run)
+    codes = list(run["codes"].values())
+    ladder = np.asarray(run["r_all_kohm"][str(REFERENCE)]) * 1e3
+    logs = np.log([ladder[code] for code in codes])
+    curve = np.polyfit(logs, np.log([run["freq_khz"][label][str(REFERENCE)] for label in run["codes"]]), 2)
+    roots = np.roots(curve - np.array([0, 0, math.log(target_khz)]))
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= math.log(ladder[TOP]) - 0.1) & (roots <= math.log(ladder[0]) + 0.1)]
+    if roots.size != 1:
+        raise MeasureError(f"{roots.size} resistances near the ladder give {target_khz:g} kHz at 27 C")
+    # fractional code from the ladder, linear between neighbouring codes, run on past its ends
+    wanted = math.exp(roots[0])
+    step = (ladder[0] - ladder[TOP]) / TOP
+    below = int(np.clip(np.searchsorted(-ladder, -wanted) - 1, 0, TOP - 1))
+    code27 = below + (ladder[below] - wanted) / (ladder[below] - ladder[below + 1]) if ladder[TOP] <= wanted <= ladder[0] \
+        else (ladder[0] - wanted) / step
+    trimmed = []
+    for temperature in sorted({t for t, *_ in points}):
+        entries = [entry for entry in points if entry[0] == temperature]
+        shares = [(needed - resistance) / resistance for _, _, needed, resistance, _, _ in entries]
+        slopes = [entry[5] for entry in entries]
+        trimmed.append((temperature, code27, float(np.polyval(np.polyfit(codes, shares, 2), code27)),
+                        float(np.polyval(np.polyfit(codes, slopes, 2), code27))))
+    return code27, trimmed
+
+
 def basis(t, code):
     return np.array([t ** power_t * code ** power_q for power_t, power_q in TERMS], dtype=float)
 
 
+def solve(rows, targets):
+    rows, targets = np.array(rows), np.array(targets)
+    return np.linalg.lstsq(rows, targets, rcond=None)[0]
+
+
 def fit(runs):
-    n0_by_corner = {}
-    points = {}
+    """The constants from the needed change of R at each corner's trimmed code, with the worst residual of that fit
+    and of one over the fixed codes 0, default and 255 beside it."""
+    n0_by_corner, trimmed, fixed = {}, {}, {}
     for corner, run in runs.items():
-        points[corner], n0_by_corner[corner] = needed_changes(run)
-    n0 = float(np.mean(list(n0_by_corner.values())))
-    n0_quarters = round(n0 * (1 << FRACTION_BITS))
+        fixed[corner], n0_by_corner[corner] = needed_changes(run)
+        trimmed[corner] = trimmed_points(run)
+    n0_quarters = round(float(np.mean(list(n0_by_corner.values()))) * (1 << FRACTION_BITS))
     n0 = n0_quarters / (1 << FRACTION_BITS)
 
-    # the d that the formula needs, with the one N0: (needed - R) / (unit (N0 - code))
+    # the d that the formula needs with the one N0: the needed share of R times R / (N0 - code) units
+    def needed(share, resistance, unit, code):
+        return share * resistance / (unit * (n0 - code))
+
     rows, targets, where = [], [], []
-    for corner, entries in points.items():
-        for t, code, needed, resistance, unit, slope in entries:
+    for corner, (code27, entries) in trimmed.items():
+        ladder = np.asarray(runs[corner]["r_all_kohm"][str(REFERENCE)]) * 1e3
+        unit = (ladder[0] - ladder[TOP]) / TOP
+        resistance = float(np.interp(code27, np.arange(TOP + 1), ladder))
+        for t, code, share, slope in entries:
             rows.append(basis(t, code))
-            targets.append((needed - resistance) / (unit * (n0 - code)))
+            targets.append(needed(share, resistance, unit, code))
             where.append((corner, t + REFERENCE, code, slope))
-    rows, targets = np.array(rows), np.array(targets)
-    coefficients = np.linalg.lstsq(rows, targets, rcond=None)[0]
+    coefficients = solve(rows, targets)
 
     # integer constants for d * 2**SCALE_BITS in powers of t and of code27 in quarters
     integers = [round(value * 2 ** SCALE_BITS / (1 << FRACTION_BITS) ** power_q)
@@ -113,10 +153,20 @@ def fit(runs):
     # residual as a frequency error, the fit's d against the needed one times the slope of f against R
     residuals = []
     for (corner, temperature, code, slope), target in zip(where, targets):
-        quarters = code << FRACTION_BITS
-        residuals.append((corner, temperature, code, 100 * slope * (constants.drift(temperature, quarters) - target),
-                          100 * target))
-    return constants, n0_by_corner, residuals
+        drift = sum(value * (temperature - REFERENCE) ** power_t * code ** power_q
+                    for value, (power_t, power_q) in zip(coefficients, TERMS))
+        residuals.append((corner, temperature, code, 100 * slope * (drift - target), 100 * target))
+
+    # the same form fitted at the fixed codes instead, judged at the trimmed codes
+    rows_fixed, targets_fixed = [], []
+    for corner, entries in fixed.items():
+        for t, code, goal, resistance, unit, slope in entries:
+            rows_fixed.append(basis(t, code))
+            targets_fixed.append(needed((goal - resistance) / resistance, resistance, unit, code))
+    other = solve(rows_fixed, targets_fixed)
+    worst_fixed = max(abs(100 * slope * (float(basis(temperature - REFERENCE, code) @ other) - target))
+                      for (corner, temperature, code, slope), target in zip(where, targets))
+    return constants, n0_by_corner, residuals, worst_fixed
 
 
 def code_range(constants):
@@ -154,34 +204,39 @@ def table(header, lines):
     return out
 
 
-def record_text(constants, n0_by_corner, residuals, runs, command):
+def record_text(constants, n0_by_corner, residuals, worst_fixed, runs, command):
     low, high = code_range(constants)
     worst = max(residuals, key=lambda entry: abs(entry[3]))
+    temperatures = sorted({entry[1] for entry in residuals})
     lines = [".. generated by sweeps/tracking_fit.py from the run in build/sweeps/tracking; rerun the make target to "
              "renew it", "",
              f"Made by ``{command}`` on {datetime.date.today().isoformat()}, with kadro_core extracted from its layout "
              "and every other cell from its schematic. Each of the 15 process and passive corners ran the oscillator "
-             "at codes 0, the default and 255 at 1.8 V from -40 to 85 C, and the ladder at every code at the same "
-             "temperatures.", "",
-             "For each corner, code and temperature the fit takes the R that gives the frequency of 27 C at that "
-             "temperature, from a quadratic in log f against log R through the three codes, and asks d for the "
-             "relative change of R that the one N0 then gives. The residual is the fitted d less the needed one, "
-             "times the slope of log f against log R, as an error of frequency.", "",
+             "at codes 0, the default and 255 at 1.8 V at " + ", ".join(f"{t:g}" for t in runs[next(iter(runs))]["temperatures"])
+             + " C, and the ladder at every code at the same temperatures.", "",
+             "At each corner the fit finds code27, the code that gives 100 kHz at 27 C, from a quadratic in log f "
+             "against log R through the three codes and the ladder. At every other temperature it finds, the same "
+             "way, the change of R that gives each code its 27 C frequency again, and takes that change at code27 "
+             "from a quadratic in the code. d is that change over R, rescaled to the one N0 of the constants, and "
+             "the constants are its least-squares fit over the corners and temperatures. A residual is the fitted d "
+             "less the needed one, times the slope of log f against log R, as an error of frequency.", "",
              "Constants (``kadro/tracking.toml``):", ""]
     lines += table(["Constant", "Value"],
-                   [["N0 (codes)", f"{constants.n0_quarters / 4:g}"]] +
+                   [["N0 (codes)", f"{constants.n0_quarters / 4:g}"], ["scale_bits", str(constants.scale_bits)]] +
                    [[f"coefficient of t^{power_t} q^{power_q}", str(value)] for power_t, power_q, value in constants.terms])
     lines += ["", f"N0 from the ladder at 27 C runs from {min(n0_by_corner.values()):.2f} to "
               f"{max(n0_by_corner.values()):.2f} codes over the corners. The correction stays inside the ladder "
               f"from -40 to 85 C for code27 from {low:g} to {high:g}.", "",
-              f"The largest residual is {worst[3]:+.3f}% at {worst[0]}, {worst[1]} C, code {worst[2]}.", "",
-              "Needed relative change of R and residual, by corner:", ""]
+              f"The largest residual is {worst[3]:+.3f}% at {worst[0]}, {worst[1]:g} C, code27 {worst[2]:.2f}. The "
+              f"same terms fitted at the fixed codes instead would leave {worst_fixed:.3f}% at the trimmed codes.", "",
+              "Needed d and the fit's residual at each corner's code27 (%):", ""]
+    header = ["Corner", "code27"] + [f"d at {t:g} C" for t in temperatures] + [f"residual at {t:g} C" for t in temperatures]
     body = []
     for corner in runs:
-        entries = [entry for entry in residuals if entry[0] == corner]
-        for entry in entries:
-            body.append([corner, entry[1], entry[2], f"{entry[4]:+.3f}", f"{entry[3]:+.3f}"])
-    lines += table(["Corner", "T (C)", "Code", "needed d (%)", "residual (%)"], body)
+        entries = {entry[1]: entry for entry in residuals if entry[0] == corner}
+        body.append([corner, f"{entries[temperatures[0]][2]:.2f}"] + [f"{entries[t][4]:+.3f}" for t in temperatures]
+                    + [f"{entries[t][3]:+.3f}" for t in temperatures])
+    lines += table(header, body)
     return "\n".join(lines) + "\n"
 
 
@@ -195,9 +250,9 @@ def main():
     arguments = parser.parse_args()
     try:
         runs = read_runs(arguments.config, arguments.run)
-        constants, n0_by_corner, residuals = fit(runs)
+        constants, n0_by_corner, residuals, worst_fixed = fit(runs)
         text = constants_text(constants, arguments.command)
-        record = record_text(constants, n0_by_corner, residuals, runs, arguments.command)
+        record = record_text(constants, n0_by_corner, residuals, worst_fixed, runs, arguments.command)
     except MeasureError as error:
         print(f"tracking_fit: {error}", file=sys.stderr)
         return 1
