@@ -7,10 +7,10 @@ aqual_in [rst_n pd osc_in ok_in] [d_rst_n d_pd d_osc d_ref_ok] qual_adc
 aqual [d_rst_n d_pd d_osc d_ref_ok] [d_osc_en d_clk d_ready] qual_cosim
 aqual_out [d_osc_en d_clk d_ready] [osc_en clk ready] qual_dac
 
-* osc_en to the macro through a kit buffer, osc and ref_ok back through others
+* osc_en to the macro through a kit buffer, osc and ref_ok back through others;
+* the deck drives trim0 to trim7
 xen osc_en 0 0 vccd vccd en sky130_fd_sc_hd__buf_1
 xdut vdda 0 en osc ref_ok trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 kadro_osc
-xtrim vccd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim_register
 xosc osc 0 0 vccd vccd osc_in sky130_fd_sc_hd__buf_1
 xok ref_ok 0 0 vccd vccd ok_in sky130_fd_sc_hd__buf_1
 xclk clk 0 0 vccd vccd clk_out sky130_fd_sc_hd__buf_1

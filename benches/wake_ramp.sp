@@ -13,6 +13,7 @@ xrst rst_src 0 0 vccd vccd rst_n sky130_fd_sc_hd__inv_1
 xpd pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__inv_1
 
 .include wake_qualifier.inc
+xtrim vccd 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim_register
 
 .control
 set num_threads=1

@@ -14,13 +14,18 @@ class WakeFigures:
     min_high_pct: float
     min_low_pct: float | None
     settled_period_us: float
+    old_period_us: float
     stray_pulses: int
     ready_fall_late: int
     ready_drops: int
 
 
-def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, settled=3, rst_n=None):
+def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, settled=3, rst_n=None, write=None):
+    """With a code write, the phases that end by the write are judged against the settled period before it,
+    and every phase from the one that holds it against the settled period before shut-down."""
     time = np.asarray(time, dtype=float)
+    if write is not None and not time[0] < write < time[-1]:
+        raise MeasureError(f"the code write at {write * 1e6:.4g} us lies outside the record")
 
     # a reset holds the qualifier as pd does, so the wake starts at the later release
     if rst_n is not None:
@@ -55,11 +60,25 @@ def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, sett
     if shutdown < ready_rise:
         raise MeasureError(f"pd rises at {shutdown * 1e6:.4g} us, before ready rises at {ready_rise * 1e6:.4g} us")
 
-    # settled period before shut-down
+    # settled period before shut-down, from whole cycles after the write
     rising = osc_edges.rising[(osc_edges.rising > enable) & (osc_edges.rising < shutdown)]
     if rising.size < settled + 1:
         raise MeasureError(f"osc shows {max(rising.size - 1, 0)} whole cycles before shut-down, fewer than {settled}")
     period = (rising[-1] - rising[-1 - settled]) / settled
+    old_period = period
+    if write is not None:
+        if not ready_rise < write < shutdown:
+            raise MeasureError(f"the code write at {write * 1e6:.4g} us lies outside the run from ready rising at "
+                               f"{ready_rise * 1e6:.4g} us to pd rising at {shutdown * 1e6:.4g} us")
+        after = rising[rising > write]
+        if after.size < settled + 1:
+            raise MeasureError(f"osc shows {max(after.size - 1, 0)} whole cycles between the code write and shut-down, "
+                               f"fewer than {settled}")
+        before = rising[rising <= write]
+        if before.size < settled + 1:
+            raise MeasureError(f"osc shows {max(before.size - 1, 0)} whole cycles before the code write, "
+                               f"fewer than {settled}")
+        old_period = (before[-1] - before[-1 - settled]) / settled
 
     # Ready must fall on the second falling edge of osc after pd rises, at the latest. It follows
     # that edge by a gate delay, so it is judged at the next rise of osc, or at the end of the
@@ -91,15 +110,19 @@ def wake_figures(time, pd, osc, clk, ready, logic_threshold, osc_threshold, sett
     highs = []
     for start in starts:
         fall = clk_edges.first_falling(start)
-        highs.append(min(fall if fall is not None else end, window_end) - start)
+        highs.append((start, min(fall if fall is not None else end, window_end)))
     lows = []
     for fall in clk_edges.falling[(clk_edges.falling >= ready_rise) & (clk_edges.falling < window_end)]:
         rise = clk_edges.first_rising(fall)
         if rise is not None and rise < window_end:
-            lows.append(rise - fall)
+            lows.append((fall, rise))
 
-    min_high = 100 * min(highs) / period
-    min_low = 100 * min(lows) / period if lows else None
+    def share(phase):
+        start, stop = phase
+        return 100 * (stop - start) / (old_period if write is not None and stop <= write else period)
+
+    min_high = min(share(phase) for phase in highs)
+    min_low = min(share(phase) for phase in lows) if lows else None
     shortest = min_high if min_low is None else min(min_high, min_low)
     return WakeFigures((ready_rise - enable) * 1e6, early, shortest, min_high, min_low, period * 1e6,
-                       stray_count, late, drops)
+                       old_period * 1e6, stray_count, late, drops)

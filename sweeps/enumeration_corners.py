@@ -43,7 +43,7 @@ deck = "benches/pd.sp"
 [[bench]]
 name = "wake"
 deck = "benches/wake.sp"
-post = "python3 benches/post_wake.py"
+post = "python3 benches/post_wake.py --write write_us"
 
 # running oscillator
 [[spec]]

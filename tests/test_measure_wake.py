@@ -15,13 +15,14 @@ def intersect(pulses, windows):
             if max(rise, start) < min(fall, stop)]
 
 
-def wake(duty=0.5, rises=None, shutdown=77.5e-6, stop=90e-6, answering_fall=0, cut=False, ready_rise=None,
-         ready_rises=True, ignore_pd=False, ready_toggles=(), ready_high_at_start=False, pd_falls=True, extra_clk=()):
+def wake(duty=0.5, rises=None, highs=None, shutdown=77.5e-6, stop=90e-6, answering_fall=0, cut=False,
+         ready_rise=None, ready_rises=True, ignore_pd=False, ready_toggles=(), ready_high_at_start=False, pd_falls=True,
+         extra_clk=()):
     """pd falls at 2 us and osc rises every 10 us from 7 us. ready rises after the fourth fall of osc.
     pd rises 0.5 us into a pulse, then ready falls after the fall of osc counted by answering_fall from 0,
     and osc stops. clk is osc and ready, with extra_clk added."""
     rises = np.arange(7e-6, stop, PERIOD) if rises is None else np.asarray(rises)
-    falls = rises + duty * PERIOD
+    falls = rises + (duty * PERIOD if highs is None else np.asarray(highs))
     ready = [falls[3] + DELAY if ready_rise is None else ready_rise]
     if shutdown is not None and not ignore_pd:
         if cut:
@@ -255,3 +256,80 @@ def test_post_wake_with_reset(case):
     found = figures(run_post("post_wake.py", case, "--ready", "v(xdut.ready)", "--rst-n", "v(rst_n)"))
     assert found["ready_us"] == pytest.approx(37.05, abs=0.03)
     assert_refused(run_post("post_wake.py", case, "--ready", "v(xdut.ready)", "--rst-n", "v(reset)"), "no column v(reset)")
+
+
+WRITE = 57.002e-6
+
+
+def written(first_high=5e-6, held_high=6e-6, **options):
+    """osc at 10 us to the rise at 57 us, which the write follows by 2 ns, then a held cycle of 14 us and 14 us
+    cycles with 7 us highs from 71 us; pd rises 1.4 us into the pulse at 127 us."""
+    rises = np.array([7, 17, 27, 37, 47, 57, 71, 85, 99, 113, 127, 141]) * 1e-6
+    highs = np.array([5, 5, 5, 5, 0, 0, 7, 7, 7, 7, 7, 7]) * 1e-6
+    highs[4:6] = first_high, held_high
+    return wake(rises=rises, highs=highs, shutdown=128.4e-6, stop=150e-6, **options)
+
+
+def test_write_splits_the_periods():
+    result = measure(*written(), write=WRITE)
+    assert result.old_period_us == pytest.approx(10, rel=1e-6)
+    assert result.settled_period_us == pytest.approx(14, rel=1e-6)
+    assert result.min_phase_pct == pytest.approx(600 / 14, abs=1e-3)
+    assert (result.early_pulses, result.stray_pulses, result.ready_fall_late, result.ready_drops) == (0, 0, 0, 0)
+
+
+def test_without_the_write_every_phase_meets_the_new_period():
+    result = measure(*written())
+    assert result.old_period_us == result.settled_period_us == pytest.approx(14, rel=1e-6)
+    assert result.min_phase_pct == pytest.approx(500 / 14, abs=1e-3)
+
+
+@pytest.mark.parametrize("first_high, held_high, shortest", [(4.2e-6, 6.3e-6, 42), (4.5e-6, 5.6e-6, 40)])
+def test_shortest_phase_before_or_after_the_write(first_high, held_high, shortest):
+    # a pulse before the write against 10 us, the pulse that holds it against 14 us
+    result = measure(*written(first_high, held_high), write=WRITE)
+    assert result.min_phase_pct == pytest.approx(shortest, abs=1e-3)
+
+
+@pytest.mark.parametrize("write, words", [
+    (160e-6, "outside the record"),
+    (30e-6, "outside the run from ready rising"),
+    (130e-6, "outside the run from ready rising"),
+    (85.002e-6, "2 whole cycles between the code write and shut-down, fewer than 3"),
+])
+def test_write_refused(write, words):
+    with pytest.raises(MeasureError, match=words):
+        measure(*written(), write=write)
+
+
+def test_too_few_cycles_before_the_write():
+    # the write follows the first clk pulse, after four whole cycles at 10 us
+    with pytest.raises(MeasureError, match="4 whole cycles before the code write, fewer than 5"):
+        measure(*written(), write=47.002e-6, settled=5)
+
+
+def write_written(folder, write_line, **options):
+    time, columns = written(**options)
+    write_wrdata(folder / "wake.txt", ["time", *columns], [time, *columns.values()])
+    write_log(folder, 150e-6)
+    with open(folder / "run.log", "a") as log:
+        log.write(write_line)
+
+
+def test_post_wake_with_a_write(case):
+    write_written(case, f"write_us = {WRITE * 1e6:.6g}\n", first_high=4.5e-6, held_high=5.6e-6)
+    found = figures(run_post("post_wake.py", case, "--ready", "v(xdut.ready)", "--write", "write_us"))
+    assert found["min_phase_pct"] == pytest.approx(40, abs=1e-3)
+    assert found["old_period_us"] == pytest.approx(10, rel=1e-6)
+    assert found["new_period_us"] == pytest.approx(14, rel=1e-6)
+
+
+@pytest.mark.parametrize("write_line, words", [
+    ("write_us = 57.0x2\n", "write_us is given as '57.0x2'"),
+    ("write_us = nan\n", "not a finite number"),
+    ("write_at = 57.002\n", "no line gives write_us"),
+    ("write_us = 160\n", "outside the record"),
+])
+def test_post_wake_refuses_the_write_time(case, write_line, words):
+    write_written(case, write_line)
+    assert_refused(run_post("post_wake.py", case, "--ready", "v(xdut.ready)", "--write", "write_us"), words)
