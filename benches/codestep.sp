@@ -8,27 +8,45 @@ vdig vdig 0 {vccd}
 ven en_b 0 pwl(0 {vccd} 1u {vccd} 1.001u 0)
 xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
 
-* the register's reset value, read back in the control block
-vcode code 0 {trim_code}
-rcode code 0 1meg
+* the place of a mid-phase write within its phase, read back in the control block
+.param write_place=0.5
+vplace place 0 {write_place}
+rplace place 0 1meg
 
-* trim register, one kit buffer a bit; the control block writes each bit's steps
-vbit0 bit0 0 pwl(0 0 1 0)
+* Trim register, one kit buffer a bit. Each bit holds the register's reset
+* value until written goes from 0 to 1, and the level of target after it.
+* The control block places a mid-phase write, and the flop below makes a
+* clocked one.
+vtarget target 0 0
+vmid mid_write 0 pwl(0 0 1 0)
+bwritten written 0 v = v(mid_write) + v(clocked_write) / {vccd}
+bbit0 bit0 0 v = ({vccd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}) * (1 - v(written)) + v(target) * v(written)
+bbit1 bit1 0 v = ({vccd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}) * (1 - v(written)) + v(target) * v(written)
+bbit2 bit2 0 v = ({vccd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}) * (1 - v(written)) + v(target) * v(written)
+bbit3 bit3 0 v = ({vccd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}) * (1 - v(written)) + v(target) * v(written)
+bbit4 bit4 0 v = ({vccd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}) * (1 - v(written)) + v(target) * v(written)
+bbit5 bit5 0 v = ({vccd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}) * (1 - v(written)) + v(target) * v(written)
+bbit6 bit6 0 v = ({vccd * (floor(trim_code / 64) - 2 * floor(trim_code / 128))}) * (1 - v(written)) + v(target) * v(written)
+bbit7 bit7 0 v = ({vccd * (floor(trim_code / 128) - 2 * floor(trim_code / 256))}) * (1 - v(written)) + v(target) * v(written)
 xbit0 bit0 0 0 vdig vdig trim0 sky130_fd_sc_hd__buf_1
-vbit1 bit1 0 pwl(0 0 1 0)
 xbit1 bit1 0 0 vdig vdig trim1 sky130_fd_sc_hd__buf_1
-vbit2 bit2 0 pwl(0 0 1 0)
 xbit2 bit2 0 0 vdig vdig trim2 sky130_fd_sc_hd__buf_1
-vbit3 bit3 0 pwl(0 0 1 0)
 xbit3 bit3 0 0 vdig vdig trim3 sky130_fd_sc_hd__buf_1
-vbit4 bit4 0 pwl(0 0 1 0)
 xbit4 bit4 0 0 vdig vdig trim4 sky130_fd_sc_hd__buf_1
-vbit5 bit5 0 pwl(0 0 1 0)
 xbit5 bit5 0 0 vdig vdig trim5 sky130_fd_sc_hd__buf_1
-vbit6 bit6 0 pwl(0 0 1 0)
 xbit6 bit6 0 0 vdig vdig trim6 sky130_fd_sc_hd__buf_1
-vbit7 bit7 0 pwl(0 0 1 0)
 xbit7 bit7 0 0 vdig vdig trim7 sky130_fd_sc_hd__buf_1
+
+* The clocked write is a kit flop on clk, here osc through 3 ns of RC. The
+* control block arms it in the low phase before the third rising edge, on
+* which it loads, so the write follows the edge of its own run: a breakpoint
+* near a trip can move that edge by some 20 ns from where the first pass
+* found it. The RC keeps the write clear of the edge, which one time step of
+* 2 ns can straddle. An XSPICE flop would cut trtol to 1 for the whole deck.
+varm arm 0 pwl(0 0 1 0)
+rclk osc_out clk 10k
+cclk clk 0 0.3p
+xwrite clk arm en 0 0 vdig vdig clocked_write sky130_fd_sc_hd__dfrtp_1
 
 xdut vdda 0 en osc ref_ok trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 kadro_osc
 xload osc 0 0 vdig vdig osc_out sky130_fd_sc_hd__buf_1
@@ -39,82 +57,67 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(osc) v(ref_ok) v(vdig) v(vdda) v(code)
+save v(osc) v(ref_ok) v(vdig) v(vdda) v(place) v(clocked_write)
 echo stop_us = 130
 
-* the default code's bits
-op
-let rail = v(vdig)
-let osc_half = v(vdda) / 2
-let reset_code = v(code)
-let old0 = rail * (floor(reset_code / 1) - 2 * floor(reset_code / 2))
-let old1 = rail * (floor(reset_code / 2) - 2 * floor(reset_code / 4))
-let old2 = rail * (floor(reset_code / 4) - 2 * floor(reset_code / 8))
-let old3 = rail * (floor(reset_code / 8) - 2 * floor(reset_code / 16))
-let old4 = rail * (floor(reset_code / 16) - 2 * floor(reset_code / 32))
-let old5 = rail * (floor(reset_code / 32) - 2 * floor(reset_code / 64))
-let old6 = rail * (floor(reset_code / 64) - 2 * floor(reset_code / 128))
-let old7 = rail * (floor(reset_code / 128) - 2 * floor(reset_code / 256))
-
 * plain variables outlive the plot that the next analysis opens
+op
+let osc_half = v(vdda) / 2
+let rail = v(vdig)
+let share = v(place)
+let logic_half = v(vdig) / 2
 set half = "$&osc_half"
+set logic = "$&logic_half"
 set high = "$&rail"
-set level0 = "$&old0"
-set level1 = "$&old1"
-set level2 = "$&old2"
-set level3 = "$&old3"
-set level4 = "$&old4"
-set level5 = "$&old5"
-set level6 = "$&old6"
-set level7 = "$&old7"
+set place = "$&share"
 
 * first pass at the default code: the third high phase and the low phase after it
-alter @vbit0[pwl] = [ 0 $level0 1 $level0 ]
-alter @vbit1[pwl] = [ 0 $level1 1 $level1 ]
-alter @vbit2[pwl] = [ 0 $level2 1 $level2 ]
-alter @vbit3[pwl] = [ 0 $level3 1 $level3 ]
-alter @vbit4[pwl] = [ 0 $level4 1 $level4 ]
-alter @vbit5[pwl] = [ 0 $level5 1 $level5 ]
-alter @vbit6[pwl] = [ 0 $level6 1 $level6 ]
-alter @vbit7[pwl] = [ 0 $level7 1 $level7 ]
 tran 20n 50u 0 20n
+meas tran fall_before when v(osc)=$half fall=2
 meas tran rise_a when v(osc)=$half rise=3
 meas tran fall_a when v(osc)=$half fall=3
 meas tran rise_b when v(osc)=$half rise=4
-let high_middle = (rise_a + fall_a) / 2
-let high_end = high_middle + 1n
-let low_middle = (fall_a + rise_b) / 2
-let low_end = low_middle + 1n
-set high_at = "$&high_middle"
+let high_write = rise_a + $place * (fall_a - rise_a)
+let high_end = high_write + 1n
+let low_write = fall_a + $place * (rise_b - fall_a)
+let low_end = low_write + 1n
+set high_at = "$&high_write"
 set high_done = "$&high_end"
-set low_at = "$&low_middle"
+set low_at = "$&low_write"
 set low_done = "$&low_end"
+let arm_time = (fall_before + rise_a) / 2
+let arm_end = arm_time + 1n
+set arm_at = "$&arm_time"
+set arm_done = "$&arm_end"
 
-* to all zeros in the middle of a high phase
-alter @vbit0[pwl] = [ 0 $level0 $high_at $level0 $high_done 0 ]
-alter @vbit1[pwl] = [ 0 $level1 $high_at $level1 $high_done 0 ]
-alter @vbit2[pwl] = [ 0 $level2 $high_at $level2 $high_done 0 ]
-alter @vbit3[pwl] = [ 0 $level3 $high_at $level3 $high_done 0 ]
-alter @vbit4[pwl] = [ 0 $level4 $high_at $level4 $high_done 0 ]
-alter @vbit5[pwl] = [ 0 $level5 $high_at $level5 $high_done 0 ]
-alter @vbit6[pwl] = [ 0 $level6 $high_at $level6 $high_done 0 ]
-alter @vbit7[pwl] = [ 0 $level7 $high_at $level7 $high_done 0 ]
+* to all zeros within a high phase
+alter @vmid[pwl] = [ 0 0 $high_at 0 $high_done 1 ]
 tran 20n 130u 0 20n
 let step_zeros_us = $high_at * 1e6
 print step_zeros_us
 wrdata zeros.txt v(osc) v(ref_ok)
 
-* to all ones in the middle of a low phase
-alter @vbit0[pwl] = [ 0 $level0 $low_at $level0 $low_done $high ]
-alter @vbit1[pwl] = [ 0 $level1 $low_at $level1 $low_done $high ]
-alter @vbit2[pwl] = [ 0 $level2 $low_at $level2 $low_done $high ]
-alter @vbit3[pwl] = [ 0 $level3 $low_at $level3 $low_done $high ]
-alter @vbit4[pwl] = [ 0 $level4 $low_at $level4 $low_done $high ]
-alter @vbit5[pwl] = [ 0 $level5 $low_at $level5 $low_done $high ]
-alter @vbit6[pwl] = [ 0 $level6 $low_at $level6 $low_done $high ]
-alter @vbit7[pwl] = [ 0 $level7 $low_at $level7 $low_done $high ]
+* to all ones within a low phase
+alter @vmid[pwl] = [ 0 0 $low_at 0 $low_done 1 ]
+alter @vtarget[dc] = $high
 tran 20n 130u 0 20n
 let step_ones_us = $low_at * 1e6
 print step_ones_us
 wrdata ones.txt v(osc) v(ref_ok)
+
+* on the third rising edge, to all ones and to all zeros
+alter @vmid[pwl] = [ 0 0 1 0 ]
+alter @varm[pwl] = [ 0 0 $arm_at 0 $arm_done $high ]
+tran 20n 130u 0 20n
+meas tran clocked_ones_at when v(clocked_write)=$logic rise=1
+let step_clocked_ones_us = clocked_ones_at * 1e6
+print step_clocked_ones_us
+wrdata clocked_ones.txt v(osc) v(ref_ok)
+
+alter @vtarget[dc] = 0
+tran 20n 130u 0 20n
+meas tran clocked_zeros_at when v(clocked_write)=$logic rise=1
+let step_clocked_zeros_us = clocked_zeros_at * 1e6
+print step_clocked_zeros_us
+wrdata clocked_zeros.txt v(osc) v(ref_ok)
 .endc

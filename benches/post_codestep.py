@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Usage: post_codestep.py [--dir DIR] [--log run.log] [--threshold V] [--settled 3]"""
+"""Usage: post_codestep.py [--dir DIR] [--log run.log] [--threshold V] [--settled 3] [--clock-lag-ns 10]"""
 import sys
 from pathlib import Path
 
@@ -11,22 +11,24 @@ from kadro.errors import MeasureError
 from kadro.logfile import read_log_figures
 from kadro.wrdata import read_wrdata
 
-CASES = (("zeros", "step_zeros_us"), ("ones", "step_ones_us"))
+MID_PHASE = ("zeros", "ones")
+CLOCKED = ("clocked_zeros", "clocked_ones")
 
 
 def measure(arguments):
     log = post.input_path(arguments.dir, arguments.log)
     stop = post.stop_time(arguments.dir, arguments.log)
-    steps = read_log_figures(log, [name for _, name in CASES])
+    steps = read_log_figures(log, [f"step_{case}_us" for case in MID_PHASE + CLOCKED])
     threshold = post.half_supply(arguments.threshold, "SIGNOFF_VDD")
 
     figures = {}
-    for case, step_name in CASES:
+    for case in MID_PHASE + CLOCKED:
         table = read_wrdata(post.input_path(arguments.dir, f"{case}.txt"))
         table.check_reaches(stop)
+        lag = arguments.clock_lag_ns * 1e-9 if case in CLOCKED else None
         try:
             result = code_step_figures(table.scale, table.column("v(osc)"), table.column("v(ref_ok)"),
-                                       steps[step_name] * 1e-6, threshold, threshold, arguments.settled)
+                                       steps[f"step_{case}_us"] * 1e-6, threshold, threshold, arguments.settled, lag)
         except MeasureError as error:
             raise MeasureError(f"{table.path}: {error}") from None
         figures[f"{case}_min_phase_pct"] = result.min_phase_pct
@@ -34,8 +36,9 @@ def measure(arguments):
         figures[f"{case}_ref_ok_drops"] = result.ref_ok_drops
         figures[f"{case}_ref_ok_min_v"] = result.ref_ok_min_v
 
-    figures["min_phase_pct"] = min(figures[f"{case}_min_phase_pct"] for case, _ in CASES)
-    figures["ref_ok_drops"] = sum(figures[f"{case}_ref_ok_drops"] for case, _ in CASES)
+    for prefix, cases in (("", MID_PHASE), ("clocked_", CLOCKED)):
+        figures[f"{prefix}min_phase_pct"] = min(figures[f"{case}_min_phase_pct"] for case in cases)
+        figures[f"{prefix}ref_ok_drops"] = sum(figures[f"{case}_ref_ok_drops"] for case in cases)
     return figures
 
 
@@ -44,4 +47,6 @@ if __name__ == "__main__":
     parser.add_argument("--log", default="run.log", help="the deck's output, which gives stop_us and the step times")
     parser.add_argument("--threshold", type=float, help="volts (default: $SIGNOFF_VDD / 2)")
     parser.add_argument("--settled", type=int, default=3)
+    parser.add_argument("--clock-lag-ns", type=float, default=10,
+                        help="longest time from a rising edge of osc to a clocked write")
     sys.exit(post.run("post_codestep", measure, parser.parse_args()))

@@ -14,9 +14,10 @@ class CodeStepFigures:
     ref_ok_min_v: float
 
 
-def code_step_figures(time, osc, ref_ok, step, osc_threshold, logic_threshold, settled=3):
+def code_step_figures(time, osc, ref_ok, step, osc_threshold, logic_threshold, settled=3, clock_lag=None):
     """The shortest phase from the one that the code step lands in, against the period that the step leads to,
-    and the falls of ref_ok once it has risen."""
+    and the falls of ref_ok once it has risen. With clock_lag, the step must follow a rising edge of osc by no
+    more than that, as a write on the rising edge of clk does."""
     time = np.asarray(time, dtype=float)
     if not time[0] < step < time[-1]:
         raise MeasureError(f"the code step at {step * 1e6:.4g} us lies outside the record")
@@ -48,5 +49,11 @@ def code_step_figures(time, osc, ref_ok, step, osc_threshold, logic_threshold, s
     before = edges[edges <= step]
     if before.size == 0:
         raise MeasureError(f"osc shows no edge before the code step at {step * 1e6:.4g} us")
+    if clock_lag is not None:
+        if before[-1] not in osc_edges.rising:
+            raise MeasureError(f"the code step at {step * 1e6:.4g} us follows a falling edge of osc, not a rising one")
+        if step - before[-1] > clock_lag:
+            raise MeasureError(f"the code step at {step * 1e6:.4g} us comes {(step - before[-1]) * 1e9:.4g} ns after "
+                               f"a rising edge of osc, more than {clock_lag * 1e9:.4g} ns")
     phases = np.diff(edges[edges >= before[-1]])
     return CodeStepFigures(float(100 * phases.min() / period), float(period * 1e6), drops, lowest)
