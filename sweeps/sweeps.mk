@@ -1,14 +1,15 @@
 SWEEP_DIR  := build/sweeps
 SWEEP_JOBS ?= 8
 
-.PHONY: crossings mismatch wake-cases enumeration trim sweeps
+.PHONY: crossings mismatch wake-cases enumeration trim codestep-late sweeps
 
 crossings: $(SWEEP_DIR)/crossings.recorded
 mismatch: $(SWEEP_DIR)/mismatch.recorded
 wake-cases: $(SWEEP_DIR)/wake_cases.recorded
 enumeration: $(SWEEP_DIR)/enumeration.recorded
 trim: $(SWEEP_DIR)/trim.recorded
-sweeps: crossings mismatch wake-cases enumeration trim
+codestep-late: $(SWEEP_DIR)/codestep_late.recorded
+sweeps: crossings mismatch wake-cases enumeration trim codestep-late
 
 # the datasheet's columns: minimum, typical and maximum of each figure, and its misses
 $(SWEEP_DIR)/enumeration.recorded: RECORD_OPTIONS := --typical tt_27_1v8
