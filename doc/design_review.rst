@@ -433,3 +433,53 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
        keeps points where N2 is saturated.
      - ``signoff sim sweeps/enumeration.toml osc`` and ``wake`` at that
        point with trim_code 236.
+
+Review of the plan for the temperature-tracked trim
+---------------------------------------------------
+
+Rows 41 and 42 come from the review of the plan for the temperature-tracked
+trim, which took up the code step. Runs are named as in the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 41
+     - The code-step row asked for what no mirror can give, and the write
+       that the controller makes was never run. 142 to 0 at 90% of a high
+       phase at ff_hot leaves that phase at 37.02% of the new period, and
+       about 38.3% with an ideal current source. The charge current reaches
+       63% of its step in 1.31 us at ff_hot.
+     - high
+     - The controller writes the code on the rising edge of clk, at the
+       start of a high phase. codestep_clocked_min_phase and
+       codestep_clocked_ref_ok hold that write, from the default code to
+       all zeros and to all ones. codestep_min_phase stays printed in the
+       pending list with the step's own size and the mirror's lag as its
+       cause. The wake bench writes all zeros on the second rising edge
+       of clk after ready and shuts down three whole cycles later.
+     - codestep at every corner: the clocked write leaves 46.53% (tt),
+       47.89% (ss_cold) and 44.73% (ff_hot), with ref_ok high. wake with
+       the write: wake_min_phase 46.47% (tt), 47.89% (ss_cold) and 44.71%
+       (ff_hot). ``make codestep-late`` and its record: a write at 90% of a
+       high phase leaves 36.84% (tt), 36.72% (ss_cold) and 37.04%
+       (ff_hot).
+   * - 42
+     - The write rule's measure. Measured against the new period, even a
+       write on the rising edge of clk leaves the pulse before it at 36.8%.
+     - low
+     - A code-step row measures from the phase that holds the write onward.
+       The wake figures judge each phase that ends by the write against the
+       settled period before it, and every later phase against the settled
+       period before shut-down.
+     - tests/test_measure_codestep.py and tests/test_measure_wake.py: a
+       short phase before and after the write in both orders, a write off
+       the rising edge, and a write time that is missing, garbled or
+       outside the record. wake at tt, ss_cold and ff_hot: the pulse before
+       the write is 36.90%, 36.79% and 36.97% of the new period and about
+       50% of the old.

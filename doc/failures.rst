@@ -233,3 +233,36 @@ A ladder section one unit short passes LVS
    script reads the units of each section from the netlist and stops when
    a section does not hold 2^k units. The units of each section in the
    first extraction of the ladder were counted from its netlist.
+
+Code-step miss put on the mirror alone
+   The entry "Code step that cuts a phase" gave the mirror's gate node, a
+   time constant of about 2.5 us, as the cause. The charge current reaches
+   63% of its step 1.31 us after the write at ff_hot (design review, row
+   41), and more than half of the drop from 50% is the step's own size.
+   142 to 0 lengthens the period 1.35 times (8.19 to 11.05 us in codestep
+   at ff_hot), and the phase that holds the write has run part of its ramp
+   at the old slope, so even an ideal current source leaves 43.5% of the
+   new period for a write in mid-phase and 38.4% for one at 90% of the
+   phase. The mirror's lag takes the mid-phase write to 38.4%. No write
+   that lengthens the period by more than 25% keeps 40% at every moment of
+   a phase, whatever the mirror. The controller writes on the rising edge
+   of clk, at the start of a high phase, and the row
+   codestep_clocked_min_phase holds that write.
+
+Clocked write placed from the first pass
+   The first clocked write in the code-step deck was placed 2 ns after the
+   rising edge that the first pass found. In the second pass at ff_hot that
+   edge came 22 ns later, because a breakpoint near the trip changed the
+   time steps, so the code changed at the end of the low phase and the post
+   refused the record. The write now comes from a kit flop on osc in the
+   run itself, behind 3 ns of RC so that one time step cannot hold both the
+   edge and the write. An XSPICE flop was tried first, but ngspice then cuts
+   trtol to 1 for the whole deck, and the run at ff_hot took 278 s against
+   229 s with the kit flop.
+
+Trim bits from a bare brace expression
+   The first wake deck with a code write gave each bit as
+   ``v(keep) * {floor(trim_code / 1) - ...}``. ngspice pasted the brace's
+   text without parentheses, so the bits stood at 1.6 to 114 V, every
+   switch was on and the macro ran at 135 kHz at tt. Each brace inside a
+   behavioural source is now in parentheses.
