@@ -1,7 +1,7 @@
 SWEEP_DIR  := build/sweeps
 SWEEP_JOBS ?= 8
 
-.PHONY: crossings mismatch wake-cases enumeration tracking trim second-state fastest detector-delay sweeps
+.PHONY: crossings mismatch wake-cases enumeration tracking trim second-state fastest detector-delay codestep-late sweeps
 
 crossings: $(SWEEP_DIR)/crossings.recorded
 mismatch: $(SWEEP_DIR)/mismatch.recorded
@@ -12,10 +12,11 @@ tracking: $(SWEEP_DIR)/tracking.recorded
 	$(PYTHON) sweeps/tracking_fit.py sweeps/tracking.toml $(SWEEP_DIR)/tracking kadro/tracking.toml doc/runs/tracking_fit.rst
 second-state: $(SWEEP_DIR)/second_state.recorded
 fastest: $(SWEEP_DIR)/fastest.recorded
-sweeps: crossings mismatch wake-cases enumeration tracking trim second-state fastest detector-delay
+codestep-late: $(SWEEP_DIR)/codestep_late.recorded
+sweeps: crossings mismatch wake-cases enumeration tracking trim second-state fastest detector-delay codestep-late
 
 # the macro's sweeps need the drawn core and the qualifier; second_state runs the reference alone
-$(addprefix $(SWEEP_DIR)/,$(addsuffix .recorded,crossings mismatch wake_cases enumeration tracking trim fastest)): \
+$(addprefix $(SWEEP_DIR)/,$(addsuffix .recorded,crossings mismatch wake_cases enumeration tracking trim fastest codestep_late)): \
     build/layout/kadro_core.gds $(COSIM_LIB)
 
 # the datasheet's columns: minimum, typical and maximum of each figure, and its misses
