@@ -435,11 +435,8 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
        "Second state of the reference"). The model's ladder run sweeps both
        ways and keeps points where N2 is saturated.
      - ``signoff sim sweeps/enumeration.toml osc`` and ``wake`` at that
-<<<<<<< HEAD
        point with trim_code 236; ``make second-state``
        (``runs/second_state.rst``) at codes 248 and 255.
-=======
-       point with trim_code 236.
 
 Review of the plan for the temperature-tracked trim
 ---------------------------------------------------
@@ -490,4 +487,3 @@ trim, which took up the code step. Runs are named as in the table above.
        outside the record. wake at tt, ss_cold and ff_hot: the pulse before
        the write is 36.90%, 36.79% and 36.97% of the new period and about
        50% of the old.
->>>>>>> codestep-clocked

@@ -84,3 +84,23 @@ def test_published_constants():
     assert 3 <= 150 - published.code(-40, 600) <= 15
     for quarters in range(0, 1021, 4):
         assert published.code(85, quarters) >= quarters // 4 >= published.code(-40, quarters)
+
+
+@pytest.mark.parametrize("reading, inside", [(-41, -40), (-32768, -40), (86, 85), (32767, 85), (2 ** 40, 85)])
+def test_readings_outside_the_range_are_held_to_it(reading, inside):
+    linear = constants("linear")
+    assert linear.code(reading, 600) == linear.code(inside, 600)
+
+
+def test_published_constants_fit_64_bits_everywhere():
+    published = tracking.load()
+    for quarters in range(published.quarters_top + 1):
+        for temperature in (published.lowest_temp, published.reference_temp, published.highest_temp, -32768, 32767):
+            published.code(temperature, quarters)
+
+
+def test_overflow_refused(tmp_path):
+    text = (CASES / "linear.toml").read_text().replace("coefficient = -512", f"coefficient = {2 ** 60}")
+    (tmp_path / "wide.toml").write_text(text)
+    with pytest.raises(MeasureError, match="64 bits"):
+        tracking.load(tmp_path / "wide.toml").code(85, 1020)

@@ -1,4 +1,6 @@
 reference_temp = 27
+lowest_temp = -40
+highest_temp = 85
 fraction_bits = 2
 scale_bits = 20
 n0_quarters = 2068

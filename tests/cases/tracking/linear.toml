@@ -1,5 +1,7 @@
 # a drift of -2**-11 per degree C at every code, for tests of the controller's arithmetic
 reference_temp = 27
+lowest_temp = -40
+highest_temp = 85
 fraction_bits = 2
 scale_bits = 20
 n0_quarters = 2068
