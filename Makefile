@@ -22,6 +22,7 @@ include layout/layout.mk
 include flow/flow.mk
 include sweeps/sweeps.mk
 include sweeps/model_extremes.mk
+include sweeps/supply_term.mk
 include plots/plots.mk
 
 # every configuration, each to its own verdict

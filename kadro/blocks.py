@@ -270,11 +270,11 @@ def trim_pins():
     return " ".join(f"trim{bit}" for bit in range(BITS))
 
 
-def trim_register(code):
-    """The trim pins held at one code, each from a kit buffer on the digital supply."""
+def trim_register(code, level="vccd"):
+    """The trim pins held at one code, each from a kit buffer on the digital supply, whose level is given."""
     lines = [f"* trim register at code {code}"]
     for bit in range(BITS):
-        lines.append(f"vbit{bit} bit{bit} 0 {{vccd * {code >> bit & 1}}}")
+        lines.append(f"vbit{bit} bit{bit} 0 {{{level} * {code >> bit & 1}}}")
         lines.append(f"xbit{bit} bit{bit} 0 0 vdig vdig trim{bit} sky130_fd_sc_hd__buf_1")
     return "\n".join(lines)
 
@@ -381,17 +381,22 @@ quit
 """
 
 
-def oscillator_deck(header, netlist, stop, code, record="osc.txt", points=None):
+def oscillator_deck(header, netlist, stop, code, record="osc.txt", points=None, supply=None, step=20e-9):
     """kadro_osc at one code: one run at the corner into record, or one run at each (temperature, supply,
-    record) of points, with both supplies following the point."""
+    record) of points, with both supplies following the point. With supply, both supplies stand at it from
+    the start in place of the corner's. step is the longest time step."""
+    if supply is None:
+        analog, digital, level = "{vdd}", "{vccd}", "vccd"
+    else:
+        analog = digital = level = f"{supply:g}"
     if points is None:
-        runs = [f"tran 20n {stop * 1e6:.6g}u 0 20n\nwrdata {record} v(osc)"]
+        runs = [f"tran {step * 1e9:g}n {stop * 1e6:.6g}u 0 {step * 1e9:g}n\nwrdata {record} v(osc)"]
     else:
         runs = [f"""option temp={temperature:g}
 alter vdda dc={supply:g}
 alter vdig dc={supply:g}
 alter @ven[pwl] = [ 0 {supply:g} 1u {supply:g} 1.001u 0 ]
-tran 20n {stop * 1e6:.6g}u 0 20n
+tran {step * 1e9:g}n {stop * 1e6:.6g}u 0 {step * 1e9:g}n
 wrdata {name} v(osc)""" for temperature, supply, name in points]
     newline = "\n"
     return f"""* kadro oscillator, transistors, at trim code {code}
@@ -400,11 +405,11 @@ wrdata {name} v(osc)""" for temperature, supply, name in points]
 .include {ROOT / "cells/kadro_osc.spice"}
 {kit_cells("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1")}
 
-vdda vdda 0 {{vdd}}
-vdig vdig 0 {{vccd}}
-ven en_b 0 pwl(0 {{vccd}} 1u {{vccd}} 1.001u 0)
+vdda vdda 0 {analog}
+vdig vdig 0 {digital}
+ven en_b 0 pwl(0 {digital} 1u {digital} 1.001u 0)
 xen en_b 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
-{trim_register(code)}
+{trim_register(code, level)}
 xdut vdda 0 en osc ref_ok {trim_pins()} kadro_osc
 xload osc 0 0 vdig vdig osc_out sky130_fd_sc_hd__buf_1
 croute osc_out 0 20f

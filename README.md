@@ -149,8 +149,12 @@ point. `make crossings`, `make mismatch` and `make wake-cases` record the
 crossings, thirty mismatch samples at each corner and the wake cases from a
 supply ramp and through a VDDA sag ([doc/crossings.rst](doc/crossings.rst)),
 and `make model-extremes` the model at the enumeration's two frequency
-extremes. `make pd-sweep` steps pd across the edges of osc in 1 ns steps on the
-flow's gate-level netlist, and `make curves` draws the datasheet's curves.
+extremes. `make supply-term` splits the frequency's change from 1.62 to 1.98 V
+at each locked corner into Iref, the charge mirror, the detector trip, the start
+step and the detector delay, each from a block run at both supplies
+([doc/runs/supply_term.rst](doc/runs/supply_term.rst)). `make pd-sweep` steps
+pd across the edges of osc in 1 ns steps on the flow's gate-level netlist, and
+`make curves` draws the datasheet's curves.
 
 ## Use
 
@@ -180,10 +184,10 @@ signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 | rtl/ | kadro_qual.sv, its d_cosim wrapper and the make rules that build it |
 | model/ | kadro_model.sv, the real-number model of kadro_osc |
 | flow/ | the stock flow's configuration, SDC and script for kadro_qual, and the gate-level pd sweep |
-| benches/ | ngspice decks, the loop, model, logic, flow and trim bench scripts, the trim register's include, the logic and model testbenches, and the post-scripts of the measurements |
-| kadro/ | the measurement code: wrdata reading, edges, oscillator, wake-up, jitter, ladder and code-step figures, the trim search, the model's block runs, flow reports |
+| benches/ | ngspice decks, the loop, model, logic, flow, trim and supply-term bench scripts, the trim register's include, the logic and model testbenches, and the post-scripts of the measurements |
+| kadro/ | the measurement code: wrdata reading, edges, oscillator, wake-up, jitter, ladder and code-step figures, the trim search, the model's block runs, the supply terms, flow reports |
 | signoff/ | the configurations, the locked limits and the pending list |
-| sweeps/ | configurations of the runs outside CI (enumeration, trim, model extremes, crossings, mismatch, wake cases), their generators and their recorder |
+| sweeps/ | configurations of the runs outside CI (enumeration, trim, model extremes, supply terms, crossings, mismatch, wake cases), their generators and their recorders |
 | plots/ | the runs and the script that draw the datasheet's curves |
 | tests/ | pytest tests of the measurements and the recorder, the qualifier's Icarus testbench, and the planted faults in tests/faults |
 | doc/ | the datasheet and its curves, the design review, the design failures, the records of the runs outside CI and the layout plot |
