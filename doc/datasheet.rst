@@ -24,7 +24,9 @@ charge current Ic and into the bias of two current-starved NMOS detectors
 drawn like N1. Each half period one MIM capacitor ramps from zero at
 Ic/C until its detector, biased at N1's current density, trips at Vgs1.
 A NOR latch then swaps the capacitors, empties the one that tripped and
-toggles osc. To first order the half period is R·C and Vgs1 cancels, so
+toggles osc. Its steering opens the charged capacitor's switch one delay
+stage before it closes the empty one's, so the two never share charge. To
+first order the half period is R·C and Vgs1 cancels, so
 f = 1/(2RC) (Relaxation Oscillators, section 1.3). The detector adds a
 delay that falls as the ramp steepens, which the model carries as td
 against slope.

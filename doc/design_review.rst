@@ -433,3 +433,71 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
        keeps points where N2 is saturated.
      - ``signoff sim sweeps/enumeration.toml osc`` and ``wake`` at that
        point with trim_code 236.
+
+Temperature-tracked trim
+------------------------
+
+The temperature-tracked trim holds the frequency within 1% over -40 to 85 C
+and 1.62 to 1.98 V, and leaves 0.25% of that to the change with supply at
+ff, 85 C. Rows 41 to 43 come from its review. Supply terms of the frequency
+is the record of ``make supply-term``, whose transients step at 2 ns (row
+43).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 41
+     - At ff, 85 C with low passives the untrimmed frequency fell 0.95%
+       from 1.62 to 1.98 V (supply, 123.50 to 122.33 kHz) on the extracted
+       core and 0.57% on the schematic, four times the 0.25% that the trim
+       leaves there. ``make supply-term`` gave 1.09% for the loop, of which
+       the start step of each ramp took 1.13%, td 0.31%, and Iref, Ic/Iref
+       and the detector trip together -0.32%.
+     - high
+     - The steering switches break before they make (Design failures,
+       "Start step that shrank with VDD"). Made first, they let the two
+       capacitors share charge for one delay stage, which quickens with
+       VDD. td is left as it is, since at ff_hot it now offsets Iref.
+     - supply on the extracted core: freq_supply 0.002% at ff_hot, 0.20% at
+       tt and 0.38% at ss_cold, against 0.95, 0.41 and 0.24% before, and
+       0.03% at ff_hot on the schematic. ``make supply-term``: -0.04, -0.21
+       and -0.39%, the start step under 0.03% at every corner. osc: 96.37,
+       79.20 and 120.82 kHz, so ff_hot at 1.62 V runs 1.254 times tt
+       against 1.274. freq_mismatch 95.72 to 97.26 kHz and
+       supply_window_max_mismatch 120.21 to 121.68 kHz over ten samples.
+       kadro_core: DRC and LVS clean.
+   * - 42
+     - With the start step gone, Iref sets the change at tt and ss_cold. It
+       rises 0.22 to 0.26% from 1.62 to 1.98 V, since P2 is not cascoded
+       and N1's current rises 2.4% (startup at tt, 1.62 and 1.98 V), while
+       the cascoded detector bias rises 0.3%. The step had offset it, so the
+       change at ss_cold grows from 0.24 to 0.38%. The step also grew with
+       temperature, so the drift at tt grows from 2.34 to 2.58%.
+     - low
+     - None. A cascode on P2 would need about 0.15 V more than P2's 0.24 V
+       at ss_cold, by the margins of P1 and P2 that startup prints, and was
+       not tried. Both figures stay inside the 1% target of the supply
+       change and the 3% of the drift.
+     - supply at ss_cold (0.38%) and temp at tt (2.58%: +2.06% at -40 C,
+       -2.58% at 85 C).
+   * - 43
+     - The benches' 20 ns longest step lets the latch flip in one step with
+       its trip input still low. In the first supply-term ramp runs at
+       ff_hot, q fell while trip2 stood at 0.02 V, and c2's delay read
+       232.6 ns in alternate cycles against 258.3 ns. Before the fix, the
+       supply bench read 0.95% at ff_hot and the supply-term run, at 2 ns,
+       1.09%.
+     - medium
+     - The supply-term bench steps at 2 ns, and 1 ns moves its frequencies
+       by under 0.003%. The benches of ``signoff/kadro.toml`` still step at
+       20 ns, and at ff_hot read the frequency up to 0.22% above the
+       supply-term run.
+     - ``make supply-term``: every settled ramp of a run gives the same
+       delay within 0.1 ns, and the terms add up to the loop's change within
+       0.05% at every corner.

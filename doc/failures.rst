@@ -233,3 +233,27 @@ A ladder section one unit short passes LVS
    script reads the units of each section from the netlist and stops when
    a section does not hold 2^k units. The units of each section in the
    first extraction of the ladder were counted from its netlist.
+
+Start step that shrank with VDD
+   At ff, 85 C with low passives the frequency fell 0.95% from 1.62 to
+   1.98 V on the extracted core. Block runs at both supplies (Supply terms
+   of the frequency) put 1.13% of the period on the start step of each
+   ramp, which fell from 12.9 to 5.9 mV, against 0.31% on td and -0.21% on
+   Iref. The steering switches made before they broke, so for one stage of
+   the latch's delay taps both capacitors hung on ichg and the charged one
+   poured charge into the empty one. The stage is quicker at 1.98 V, so
+   less charge crossed. The steering now breaks before it makes. ichg
+   holds the charge current for the stage between and hands it to the new
+   ramp. In the model's ramp deck at ss_cold, 1.62 V, stepped at 1 ns, ichg
+   rose 90 mV in that stage with the charge cascode still saturated. The
+   change at ff_hot is 0.002% on the supply bench and 0.04% in the
+   supply-term run.
+
+Latch flipped by a long time step
+   The first supply-term ramp runs stepped at 20 ns, as the benches do. In
+   some cycles the latch flipped in one step while its trip input was still
+   at 0.02 V, so c2's delay read 232.6 ns in alternate cycles against
+   258.3 ns, and the terms missed the loop's change by up to 0.8% under
+   mismatch. The supply-term runs now step at 2 ns, where every
+   settled ramp gives the same delay within 0.1 ns and the terms add up
+   within 0.05%.

@@ -163,14 +163,14 @@ set transistors {
     latch   xng3    dis1_b  en_b    VSS
     latch   xph1    dis1    dis1_b  VDD
     latch   xnh1    dis1    dis1_b  VSS
-    latch   xpk1    k1      q1d     VDD
-    latch   xpk2    chg2_b  q2d     k1
-    latch   xnk1    chg2_b  q1d     VSS
-    latch   xnk2    chg2_b  q2d     VSS
-    latch   xpm1    chg1n   q1d     VDD
-    latch   xpm2    chg1n   q2d     VDD
-    latch   xnm1    chg1n   q1d     m1
-    latch   xnm2    m1      q2d     VSS
+    latch   xpk1    chg2_b  q1d     VDD
+    latch   xpk2    chg2_b  q2d     VDD
+    latch   xnk1    chg2_b  q1d     k1
+    latch   xnk2    k1      q2d     VSS
+    latch   xpm1    m1      q1d     VDD
+    latch   xpm2    chg1n   q2d     m1
+    latch   xnm1    chg1n   q1d     VSS
+    latch   xnm2    chg1n   q2d     VSS
     latch   xpm3    chg1_b  chg1n   VDD
     latch   xnm3    chg1_b  chg1n   VSS
     latch   xpo1    o1      q       VDD
