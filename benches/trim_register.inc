@@ -1,6 +1,6 @@
 * trim register of the controller, one kit buffer a bit on its supply
 * trim_code is the register's reset value unless a deck sets another
-.param trim_code=135
+.param trim_code=139
 .subckt trim_register VCCD VSS trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 vbit0 bit0 VSS {vccd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
 vbit1 bit1 VSS {vccd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
