@@ -8,6 +8,7 @@ mismatch: $(SWEEP_DIR)/mismatch.recorded
 wake-cases: $(SWEEP_DIR)/wake_cases.recorded
 enumeration: $(SWEEP_DIR)/enumeration.recorded
 trim: $(SWEEP_DIR)/trim.recorded
+	$(PYTHON) sweeps/trim_table.py sweeps/trim.toml $(SWEEP_DIR)/trim doc/runs/trim_temperature.rst
 tracking: $(SWEEP_DIR)/tracking.recorded
 	$(PYTHON) sweeps/tracking_fit.py sweeps/tracking.toml $(SWEEP_DIR)/tracking kadro/tracking.toml doc/runs/tracking_fit.rst
 second-state: $(SWEEP_DIR)/second_state.recorded
