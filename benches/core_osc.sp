@@ -27,6 +27,6 @@ echo stop_us = 81
 tran 20n 81u 0 20n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata osc.txt v(osc) i(vdda)
 .endc

@@ -18,11 +18,14 @@ croute osc_out 0 20f
 
 .control
 set num_threads=1
-save v(osc) i(vdda)
+save v(osc) i(vdda) v(xdut.ichg)
 tran 50n 45u 0 50n
 meas tran idd_avg avg i(vdda) from=35u to=45u
 meas tran osc_max max v(osc) from=35u to=45u
+* the charge node rests on the empty c1 through its steering switch
+meas tran ichg_max max v(xdut.ichg) from=35u to=45u
 let idd_na = -idd_avg*1e9
 print idd_na
 print osc_max
+print ichg_max
 .endc

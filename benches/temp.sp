@@ -21,7 +21,7 @@ set num_threads=1
 option reltol=3e-5
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 save v(osc) i(vdda)
 echo stop_us = 81
 

@@ -10,7 +10,7 @@ They are too long or too many for CI, so each is a make target that runs
 signoff on a configuration of its own in ``sweeps/`` and writes its
 figures, misses included, to ``doc/runs/``. Every run below but the second
 state simulates kadro_core extracted from its layout, with the mirror and
-the kit cells from their schematics, at the default trim code 142.
+the kit cells from their schematics, at the default trim code 139.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +40,14 @@ passives, sf and fs at both temperature ends, fs at typical conditions,
 low passives with slow or typical transistors at -40 C, and high passives
 with fast or typical transistors at 85 C.
 
-Every transistor figure holds at every crossing. Duty stays within 49.6 to
-50.1%, the frequency moves by at most 1.34% between 1.62 and 1.98 V (fs,
-85 C), the reference starts within 2.4 us, and ref_ok stays under 0.25 V
-on a supply ramp until current flows. The smallest headroom of any
-reference or mirror device is 0.046 V (fs, 1.98 V, 85 C), so every device
-stays saturated. Power-down current peaks at 78 nA at fs, 1.98 V, 85 C,
-against a limit that the specification states at the fast corner only.
+Every transistor figure holds at every crossing. Duty stays within 50.01 to
+50.02%, the frequency moves by at most 0.43% between 1.62 and 1.98 V (ss,
+-40 C, low passives), the reference starts within 2.4 us, and ref_ok stays
+under 0.25 V on a supply ramp until current flows. The smallest headroom of
+any reference or mirror device is 0.046 V (fs, 1.98 V, 85 C), so every
+device stays saturated. Power-down current peaks at 78 nA at fs, 1.98 V,
+85 C, against a limit that the specification states at the fast corner
+only.
 
 Five crossings miss the untrimmed frequency window of 75 to 125 kHz, all
 of them crossings of the passive corners with the temperature that moves
@@ -58,15 +59,15 @@ the frequency the same way:
    * - Crossing
      - Frequency
    * - ss, 1.98 V, -40 C, res and cap low
-     - 132.1 kHz
+     - 133.3 kHz
    * - ss, 1.62 V, -40 C, res and cap low
-     - 132.0 kHz
+     - 132.7 kHz
    * - tt, 1.8 V, -40 C, res and cap low
-     - 129.7 kHz
+     - 130.3 kHz
    * - tt, 1.8 V, 85 C, res and cap high
-     - 74.5 kHz
+     - 74.7 kHz
    * - ff, 1.98 V, 85 C, res and cap high
-     - 72.8 kHz
+     - 73.0 kHz
 
 R and C at their low corners alone raise 1/(RC) by 1.32, and at their high
 corners lower it to 0.79, against a window of 1.67 to 1. The resistor's
@@ -74,8 +75,9 @@ temperature coefficient adds about 3% at each end, and the process moves
 Vtrip against Vgs1 and the detector delay by a few percent more. No
 default code can hold these crossings, so they stay listed in
 ``signoff/pending`` with the enumeration's figures. Trimmed at 27 C and
-1.8 V, every process and passive corner reaches 100 kHz within 0.14%
-(``runs/trim.rst``).
+1.8 V and moved with temperature by the tracked code, every process and
+passive corner runs at 100 kHz within 0.54% over -40 to 85 C and 1.62 to
+1.98 V (``runs/trim.rst``).
 
 .. include:: runs/crossings.rst
 
@@ -100,15 +102,15 @@ Wake cases
 
 The supply-ramp case ramps VDDA and VCCD together from 0 V over 100 us
 with pd low and rst_n held low until 105 us, then raises pd at 190 us. At
-tt and ss_cold ready rises 43.5 and 53.2 us after rst_n is released, no
-clk pulse passes before it, the shortest clk phase after it is 49.9% of
+tt and ss_cold ready rises 43.3 and 52.7 us after rst_n is released, no
+clk pulse passes before it, the shortest clk phase after it is 49.98% of
 the settled period, and no pulse follows the shut-down.
 
 The sag case drops VDDA from its corner value for 20 us, starting 10% into
 the second clk high phase after ready, and raises pd 10 us into the sag.
 A sag to 1.2 V is ridden through at every corner: osc keeps its phases,
 ready falls on the first falling edge of osc after pd rises, and the
-shortest clk phase is 46.8% of the period (ff_hot).
+shortest clk phase is 49.5% of the period (tt).
 
 A sag to 0.8 V is below what the reference stack needs. At tt and ff_hot
 osc and ref_ok follow VDDA down and cross the input threshold of the gates
@@ -116,13 +118,13 @@ on VCCD within 0.2 ns of each other, so the clk pulse that was high ends
 there. Which of the two the qualifier takes first decides what follows.
 At tt ref_ok crosses first and clears the count, so the falling edge of
 osc samples a cleared count and ready falls with it, 1 us into the sag.
-That is the one drop of ready at tt, and the pulse ends at 19.7% of the
+That is the one drop of ready at tt, and the pulse ends at 19.8% of the
 period. pd then rises with ready low, so osc_en falls at once, the macro
 stays powered down and ready does not rise again. At ff_hot osc crosses
 first, the flop takes the count and ready stays high through the sag. pd
 then waits for a falling edge of osc, which comes only once VDDA has
-returned: osc reads high again, one clk pulse of 8.5% of the period
-passes, and ready falls at the next falling edge, 9.8 us after pd rose.
+returned: osc reads high again, one clk pulse of 14.6% of the period
+passes, and ready falls at the next falling edge, 10.3 us after pd rose.
 At ss_cold both still read high at 0.8 V, so the clk pulse stretches over
 the sag. The qualifier cannot keep a pulse that osc itself cuts short or
 restarts, so a brown-out of this depth can leave a short last clk pulse.

@@ -31,8 +31,8 @@ f = 1/(2RC) (Relaxation Oscillators, section 1.3). The detector adds a
 delay that falls as the ramp steepens, which the model carries as td
 against slope.
 
-R is the block kadro_res: a fixed part of ten equal 0.35/71.5 segments
-from vn, and an eight-bit binary ladder of 255 equal 1.41/9.9 units at its
+R is the block kadro_res: a fixed part of ten equal 0.35/68.75 segments
+from vn, and an eight-bit binary ladder of 255 equal 1.41/10.27 units at its
 VSS end. Bit k's section holds 2^k units and is bypassed by a 40/0.15 NMOS
 switch whose gate is the pin trim\ *k*. A high bit shorts its section, so R
 falls and the frequency rises with the code.
@@ -75,8 +75,8 @@ oscillator rides through can stretch a clk pulse but never cut one.
                  rst_n, pd --> (rtl/kadro_qual.sv) --> clk, ready, osc_en -> en
 
 kadro_core (reference, resistor and trim ladder, detectors, switches,
-capacitors and latch) is drawn in Magic and measures 177.1 by 161.0 um
-(28,514 um2), of which the ladder's array takes 65.3 by 146.8 um. The
+capacitors and latch) is drawn in Magic and measures 177.1 by 164.7 um
+(29,169 um2), of which the ladder's array takes 65.3 by 150.5 um. The
 mirror kadro_mirror is a schematic, and kadro_osc is the core with the
 mirror. The flow places kadro_qual on a 60 by 60 um die of
 sky130_fd_sc_hd cells.
@@ -145,7 +145,7 @@ Pins
      - VCCD
      - Trim code, trim7 the most significant bit. A high bit shorts its
        ladder section, so the frequency rises with the code. The default
-       code, 142 (1000 1110), is the reset value of the controller's trim
+       code, 139 (1000 1011), is the reset value of the controller's trim
        register
    * - ready
      - kadro_qual
@@ -214,7 +214,7 @@ Electrical characteristics
 --------------------------
 
 The locked-corner figures come from ``signoff run signoff/kadro.toml`` as
-``.ci/run`` ran it on a clean clone on 2026-12-25, at the default code 142.
+``.ci/run`` ran it on a clean clone on 2026-12-25, at the default code 139.
 "Extracted core" means kadro_core extracted from its layout (capacitance
 only) with the mirror and the kit cells from their schematics. signoff
 writes such a row as "met on the schematic", because the mirror is not
@@ -490,12 +490,13 @@ extracted core.
 
 The ladder bench (``benches/ladder.sp``) biases kadro_res with the
 reference and reads R = vn / I at all 256 codes in one DC sweep. At tt, R
-runs from 1373.3 kohm at code 0 to 721.2 kohm at code 255 in
-steps of 2.557 kohm, 0.35% of R at code 255, and is
-1010.1 kohm at the default code. Over ten mismatch samples at each
-locked corner every step lies within 0.87 to 1.27 of the mean step,
-against 0.5 to 1.5. The steps are largest at the major carries, where the
-closed switches change most.
+runs from 1367.7 kohm at code 0 to 693.8 kohm at code 255 in
+steps of 2.643 kohm, 0.38% of R at code 255, and is
+1000.3 kohm at the default code. That is 1.41 to 0.71 of the R that gives
+100 kHz at tt, so the temperature-tracked code keeps room at both ends.
+Over ten mismatch samples at each locked corner every step lies within
+@LADDER_STEPS@ of the mean step, against 0.5 to 1.5. The steps are largest
+at the major carries, where the closed switches change most.
 
 .. list-table::
    :header-rows: 1
@@ -505,49 +506,130 @@ closed switches change most.
      - ss_cold
      - ff_hot
    * - R at code 0 (kohm)
-     - 1373.3
-     - 1488.6
-     - 1235.9
+     - 1367.7
+     - 1483.2
+     - 1230.2
    * - R at code 255 (kohm)
-     - 721.2
-     - 771.8
-     - 657.4
+     - 693.8
+     - 742.5
+     - 632.4
    * - mean step (kohm)
-     - 2.557
-     - 2.811
-     - 2.269
-   * - R at the default code, 142 (kohm)
-     - 1010.1
-     - 1089.4
-     - 913.7
+     - 2.643
+     - 2.905
+     - 2.344
+   * - R at the default code, 139 (kohm)
+     - 1000.3
+     - 1079.4
+     - 904.4
 
 A production trim is one code, chosen at 27 C and 1.8 V with a reference
 clock, as the trim bench (``benches/trim.py``) does it:
 
-#. Wake the macro with the default code and let clk run.
-#. Starting from code 0, set each bit from trim7 down to trim0 in turn,
-   measure the frequency, and keep the bit where it stays at or under
-   100 kHz.
-#. Measure the next code up as well, and keep whichever of the two lies
-   nearer 100 kHz.
-#. Store the code in non-volatile memory and load it into the trim
-   register after each power-up and first wake.
+#. Wake the macro with the default code and measure its frequency.
+#. Take the code whose R, from the ladder's known R(code), is R at the
+   default code times that frequency over 100 kHz, and measure it and its
+   two neighbours in one batch.
+#. While no two neighbouring codes bracket 100 kHz, measure the pair that a
+   secant in log f against log R through the nearest measured codes
+   predicts, up to four batches in all. A part that runs above 100 kHz at
+   code 0 keeps 0, and one that runs below it at code 255 keeps 255. A
+   part that finds no bracket in four batches fails.
+#. Interpolate between the bracketing pair and round half up to a quarter
+   of a code. Store that code27, ten bits with two fractional ones, in
+   non-volatile memory.
 
-The code may be written while the macro runs. A step from the default
-code to all ones in the middle of a phase leaves every phase at least
-49.9% of the new period. A step to all zeros stretches the period
-by about 35% and leaves the phase that it lands in at 38.4% to
-40.6% of the new period, under the 40% that a controller may assume,
-because the mirror's gate node, about 20 pF on 1/gm of P1, lets the charge
-current follow R only over a few microseconds. ref_ok stays high in
-both. Only these two steps, each in the middle of a phase, were run. A
-controller that relies on 40% should not make a step that slows the clock
-by a third in one write.
+At tt the trim bench runs 10 oscillator runs in 3 batches.
 
-Trimmed accuracy, from ``make trim`` (``runs/trim.rst``, extracted core),
-trims each of the 15 process and passive combinations at 27 C and 1.8 V,
-then runs that code over supply and temperature, and trims ten mismatch
-samples at both ends of the range:
+Temperature-tracked code
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+R rises with temperature (the kit's res_high_po body by about 500 ppm/C,
+its heads not at all), and the detector delay takes back only about a
+fifth of it, so a code set at 27 C drifts by up to 2.84% over -40 to
+85 C. The monitor controller reads the module's temperature for its own
+diagnostics, and moves the code with it. From code27 and the temperature T
+it computes
+
+.. code-block:: text
+
+   code(T) = saturate(round(code27 - (N0 - code27) d(T, code27)), 0, 255)
+
+where R(code) is R0 + (255 - code) Ru, so N0 = R0/Ru + 255, and d is the
+relative change of R that gives the frequency of 27 C back at T. d is
+fitted over the 15 process and passive combinations, each at its own
+code27, from oscillator runs at codes 0, 139 and 255 at -40, -10, 27, 55
+and 85 C and 1.8 V (``make tracking``, ``runs/tracking_fit.rst``, extracted
+core). With t = T - 27 and q = 4 code27,
+
+.. code-block:: text
+
+   d(T, q) = (K10 t + K11 t q + K20 t^2 + K21 t^2 q) / 2^40
+
+The constants are defined once, in ``kadro/tracking.toml``, which the
+benches read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+     - Meaning
+   * - N0Q
+     - 2070
+     - 4·N0, N0 = 517.5 codes
+   * - K10
+     - -426822547
+     - t term, 2^-40 per degree C
+   * - K11
+     - -11855
+     - t·q term, 2^-40 per degree C and quarter code
+   * - K20
+     - -1163323
+     - t² term, 2^-40 per degree C squared
+   * - K21
+     - 74
+     - t²·q term, 2^-40 per degree C squared and quarter code
+   * - T range
+     - -40 to 85
+     - degrees C, to which a reading is held
+   * - scale
+     - 2^40
+     - of D, with q in quarter codes
+
+The controller evaluates the formula in signed 64-bit integers, with the
+temperature in whole degrees C:
+
+.. code-block:: text
+
+   T = min(max(T, -40), 85)                  -- readings outside are held
+   t = T - 27
+   D = K10*t + K11*t*q + K20*t*t + K21*t*t*q
+   N = q * 2^40 - (N0Q - q) * D               -- N0Q = 4 N0 = 2070
+   code = (N + 2^41) >> 42                    -- 0 where N + 2^41 < 0
+   code = min(code, 255)
+
+The shift rounds half a code up, for negative values too, so the result is
+rounded once. Every intermediate value stays under 2^52 in magnitude. The
+code is saturated at 0 and 255. The correction stays inside the ladder
+over -40 to 85 C for code27 from 10.5 to 248.25 (``runs/tracking_fit.rst``). A part whose code27 lies
+outside that span loses part of its correction at the cold end (low
+code27) or the hot end (high code27).
+
+The controller writes code(T) into the trim register on the rising edge of
+clk, each time it reads the temperature. One degree moves the code by at
+most about 0.3 of a code, so each such write changes the period by well
+under 1%.
+
+Trimmed accuracy
+~~~~~~~~~~~~~~~~
+
+``make trim`` (``runs/trim.rst``, extracted core) trims each of the 15
+process and passive combinations at 27 C and 1.8 V as above, then runs the
+tracked code and the 27 C code alone at the nine points of -40, 27 and
+85 C and 1.62, 1.8 and 1.98 V, and the tracked code again with the
+temperature read 3 C low and 3 C high. It also trims ten mismatch samples
+at both ends of the range (ff with high passives and fs with low
+passives).
 
 .. list-table::
    :header-rows: 1
@@ -556,35 +638,198 @@ samples at both ends of the range:
      - Worst error against 100 kHz
      - Where
    * - 27 C, 1.8 V, 15 corners
-     - 0.137%
-     - sf, 1.8 V, 27 C with res and cap high
+     - 0.18%
+     - sf with res and cap high
    * - 27 C, 1.8 V, ten samples at each end
-     - 0.190%
-     - fs, 1.8 V, 27 C with res and cap low, sample 7
+     - 0.21%
+     - ff with res and cap high, sample 3
    * - 27 C, 1.62 to 1.98 V
-     - 0.717%
-     - fs, 27 C with res and cap low
-   * - -40 to 85 C, 1.62 to 1.98 V
-     - -3.04%
-     - fs with res and cap low, trimmed at 27 C and 1.8 V, worst of the nine points
+     - 0.30%
+     - ss with res and cap high
+   * - -40 to 85 C, 1.62 to 1.98 V, tracked code
+     - +0.54%
+     - sf with nominal passives, -40 C
+   * - the same, ten samples at each end
+     - -0.44%
+     - ff with res and cap high, sample 5
+   * - the same, temperature read 3 C low or high
+     - +0.54%, and -0.55% over the samples
+     - sf with nominal passives; fs with res and cap low, sample 5
+   * - -40 to 85 C, 1.62 to 1.98 V, 27 C code alone
+     - -2.84%
+     - fs with res and cap high, 85 C
 
-The codes chosen span 17 to 244, so the ladder keeps a margin at both
-ends. A 27 C trim leaves the temperature coefficient as it is, so over
--40 to 85 C the trimmed frequency moves by about ±3%, mostly R's own
-coefficient.
+The worst error over the three supplies at each temperature, for each
+corner (``runs/trim_temperature.rst``), with the tracked code and with the
+27 C code alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, passives
+     - code27
+     - -40 C, tracked
+     - -40 C, 27 C code
+     - 27 C
+     - 85 C, tracked
+     - 85 C, 27 C code
+   * - tt, low
+     - 31.25
+     - -0.25
+     - +2.11
+     - -0.19
+     - -0.04
+     - -2.67
+   * - tt, nominal
+     - 149.5
+     - -0.39
+     - +2.35
+     - +0.22
+     - -0.08
+     - -2.48
+   * - tt, high
+     - 228.5
+     - -0.36
+     - +2.38
+     - +0.20
+     - -0.15
+     - -2.52
+   * - ss, low
+     - 23.5
+     - +0.23
+     - +2.44
+     - +0.18
+     - +0.07
+     - -2.47
+   * - ss, nominal
+     - 142
+     - +0.29
+     - +2.41
+     - -0.18
+     - +0.23
+     - -2.58
+   * - ss, high
+     - 221.25
+     - +0.32
+     - +2.35
+     - -0.30
+     - +0.14
+     - -2.72
+   * - ff, low
+     - 39.75
+     - -0.16
+     - +2.16
+     - +0.09
+     - -0.24
+     - -2.68
+   * - ff, nominal
+     - 157.5
+     - -0.20
+     - +2.24
+     - +0.15
+     - -0.20
+     - -2.62
+   * - ff, high
+     - 236.5
+     - -0.37
+     - +2.32
+     - +0.20
+     - -0.18
+     - -2.58
+   * - sf, low
+     - 38.25
+     - +0.43
+     - +2.48
+     - -0.22
+     - +0.13
+     - -2.62
+   * - sf, nominal
+     - 154.5
+     - +0.54
+     - +2.70
+     - +0.21
+     - +0.07
+     - -2.48
+   * - sf, high
+     - 232.5
+     - +0.40
+     - +2.81
+     - +0.28
+     - +0.08
+     - -2.46
+   * - fs, low
+     - 25.25
+     - -0.28
+     - +2.04
+     - -0.18
+     - -0.23
+     - -2.83
+   * - fs, nominal
+     - 145
+     - -0.34
+     - +2.10
+     - -0.13
+     - -0.13
+     - -2.77
+   * - fs, high
+     - 225.25
+     - -0.31
+     - +2.05
+     - -0.21
+     - -0.16
+     - -2.84
+
+.. image:: curves/trim.png
+   :alt: trimmed error against temperature at tt, ss_cold and ff_hot, with and without the tracked code
+
+This curve is drawn by ``make curves`` from the tracked bench
+(``benches/trim.py --curve``) of ``plots/curves.toml``, on the extracted
+core: each locked corner trimmed at 27 C and 1.8 V, then run from -40 to
+85 C at its own supply.
+
+The plan's budget of 1% set 0.25% for quantisation, 0.25% for the supply at
+ff, 85 C, 0.35% for the spread of the coefficient and 0.14% for a reading
+3 C off. Measured, the single rounding of code27 leaves at most 0.21% at
+the trim point, the supply adds at most 0.30% less that at 27 C, the fit
+leaves 0.295% against the runs it was fitted on (``runs/tracking_fit.rst``),
+and a reading 3 C off adds at most 0.27% to a part's worst point (ff with
+nominal passives, -0.20% to -0.47%), since 3 C moves the code by about one
+step. These terms do not fall on the same point, and the worst point of
+all stays at 0.55%. The codes that
+the tracked code reaches run from 13 to 244, and code27 from 23.5 to 236.5,
+inside the span over which the correction holds.
+
+Writing the code while the macro runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Write the trim code on the rising edge of clk, or lengthen the period by at
+most 25% in one write. A write on the rising edge of clk lands at the start
+of a high phase, and the phase that holds it runs almost wholly at the new
+current. The code-step bench writes from the default code to all zeros and
+to all ones through a kit flop clocked by osc, a few nanoseconds after its
+rising edge. @CLOCKED_FIGURES@ ref_ok stays high. In the wake bench the
+trim register on clk writes all zeros on the second rising edge of clk
+after ready, and every clk phase stays at @WAKE_WRITE@ of its own settled
+period.
+
+Written at any other moment, the phase that holds the write has run part
+of its ramp at the old slope. From the default code to all zeros the
+period lengthens about 1.35 times, and a write in mid-phase leaves that
+phase at @MIDPHASE@ of the new period (code-step bench), and one at 90% of a
+high phase @LATE@ (``make codestep-late``, ``runs/codestep_late.rst``). An
+ideal current source would still leave about 38% for the late write, so no
+mirror keeps 40% for every moment of such a write. The row
+codestep_min_phase stays in ``signoff/pending`` for that reason.
+
+Default code
+~~~~~~~~~~~~
 
 The untrimmed default code is not the code for 100 kHz at tt. Untrimmed,
 two rows close the window: freq_mismatch holds tt at 95 kHz or more under
 mismatch, and supply_window_max holds ff, 85 C with low passives at
-125 kHz or less, where the frequency is highest at 1.62 V and stands
-1.274 times tt. ``make mismatch`` gives a part-to-part sigma of 0.59% at
-tt and 0.53% at ff_hot, so three sigma would need tt at 96.71 kHz or more
-and, through the ratio, at 96.58 kHz or less: no code meets both ends at
-three sigma. The default code, 142, puts tt at 96.92 kHz, 3.4 sigma above
-95 kHz, and ff, 85 C at 1.62 V at 123.50 kHz, 2.3 sigma under 125 kHz.
-Over the ten samples of CI the worst are 96.24 and 124.72 kHz. The supply
-change at ff, 85 C (0.95% extracted) was
-not reduced in this design. A trimmed part runs at 100 kHz.
+125 kHz or less, where the frequency stands @RATIO@ times tt. The default
+code, 139, puts tt at @TT_DEFAULT@ and ff, 85 C at 1.62 V at @FF_DEFAULT@.
+@DEFAULT_PARAGRAPH@ A trimmed part runs at 100 kHz.
 
 Wake-up and power-down
 ----------------------
@@ -630,17 +875,17 @@ Beyond the locked corners
 -------------------------
 
 At the default code the frequency leaves 75 to 125 kHz at 45 of the 135
-enumeration points. All of them pair the passive corners with the
-transistor and temperature corners that move the frequency the same way.
-34 points run over 125 kHz, up to 134.3 kHz at fs, 1.62 V, -40 C with
-res and cap low, and 11 run under 75 kHz, down to 72.81 kHz at ff,
-1.98 V, 85 C with res and cap high. R and C at their low corners alone
-raise 1/(RC) by 1.32, and at their high corners lower it to 0.79, a span
-of 1.68 to 1
+enumeration points (``make enumeration``, ``runs/enumeration.rst``,
+extracted core). All of them pair the passive corners with the transistor
+and temperature corners that move the frequency the same way. 36 points
+run over 125 kHz, up to 133.27 kHz at ss, 1.98 V, -40 C with res and cap
+low, and 9 run under 75 kHz, down to 72.98 kHz at ff, 1.62 V, 85 C with
+res and cap high. R and C at their low corners alone raise 1/(RC) by
+1.32, and at their high corners lower it to 0.79, a span of 1.68 to 1
 against a window of 1.67 to 1, so no default code can centre them. They
-stand in ``signoff/pending``. Trimmed at 27 C and 1.8 V, every one of the
-15 process and passive combinations reaches 100 kHz within 0.14%
-(see Trim). Every other figure holds at every point. The power-down
+stand in ``signoff/pending``. Trimmed, every one of the 15 process and
+passive combinations runs at 100 kHz within 0.54% over the operating
+range (see Trim). Every other figure holds at every point. The power-down
 current peaks at 78.3 nA at fs, 1.98 V, 85 C.
 
 The crossings, thirty mismatch samples at each corner and the wake cases
@@ -678,21 +923,21 @@ extracted for the delay and the frequency:
      - ss_cold
      - ff_hot
    * - eq. (30) with a 25 fF node, share of the period (%)
-     - 1.99
+     - 1.98
      - 1.43
-     - 2.62
+     - 2.60
    * - eq. (30) with a 55 fF node (%)
-     - 2.95
-     - 2.13
-     - 3.88
+     - 2.93
+     - 2.12
+     - 3.85
    * - measured td, each half period (ns)
-     - 335
-     - 458
-     - 260
+     - 333
+     - 455
+     - 264
    * - measured 2 td over the period (%)
-     - 6.50
-     - 7.26
-     - 6.37
+     - 6.48
+     - 7.27
+     - 6.44
 
 Eq. (30) is taken with k = 0.7, Vth at the detector's trip and Id at
 Iref = Vgs1/R, which the detector bias copies, both at the default code,
@@ -728,16 +973,16 @@ Supply sags
 -----------
 
 A sag of VDDA to 1.2 V for 20 us is ridden through at every corner, and
-osc keeps its phases (46.8% at worst, ff_hot). In each sag case pd rises
+osc keeps its phases (49.5% at worst, tt). In each sag case pd rises
 10 us into the sag, so the case ends in a shut-down. A sag to 0.8 V
 collapses the reference. At tt and ff_hot, osc and ref_ok fall with VDDA
 and read low at the qualifier's inputs within 0.2 ns of each other, so
 the clk pulse that was high ends there. At tt ref_ok comes first, so
-ready falls with that edge of osc and the pulse ends at 19.7% of the
+ready falls with that edge of osc and the pulse ends at 19.8% of the
 period. pd then powers the macro down with ready low, so ready does not
 rise again. At ff_hot osc
 comes first and ready stays high through the sag. Its shut-down waits for
-the return of VDDA, when osc runs again for one clk pulse of 8.5% of the
+the return of VDDA, when osc runs again for one clk pulse of 14.6% of the
 period before the next falling edge takes pd. At ss_cold both still read
 high, and the clk pulse stretches over the sag. A brown-out of this depth
 can therefore leave a short last clk pulse, which no qualifier can keep
@@ -760,13 +1005,16 @@ Supplies
    partly on. That pairing was not run.
 
 Trim register
-   Eight bits, reset to 142, on VCCD and clocked by clk. The controller
-   loads its stored code after the first wake.
+   Eight bits, reset to 139, on VCCD and clocked by clk. After the first
+   wake the controller writes code(T) from the stored code27 and the
+   temperature it reads, and writes it again on the rising edge of clk each
+   time it reads a new temperature (see Trim).
 
 Clock constraint
    The flow constrains osc as a 5 us clock: the fastest oscillator at any
-   code is code 255 at fs, 1.62 V, -40 C with low passives, 187.4 kHz
-   (5.34 us) with the core extracted. Inputs and outputs are budgeted at
+   code is code 255 at ss, 1.98 V, -40 C with low passives, 191.7 kHz
+   (5.22 us) with the core extracted (``make fastest``,
+   ``runs/fastest.rst``). Inputs and outputs are budgeted at
    a fifth of the period. rst_n and ref_ok are asynchronous, so the SDC
    sets false paths from them: osc is held still while rst_n is low and
    when ref_ok rises, and a fall of ref_ok reaches ready only through a
@@ -794,7 +1042,7 @@ Model
      VGS1_SWING from vn in the same run;
    - VTRIP_OPEN from the detector's trip at its own bias at the default
      code;
-   - SLOPE, STEP and DELAY at codes 0, 142 and 255, from the macro itself
+   - SLOPE, STEP and DELAY at codes 0, 139 and 255, from the macro itself
      (the real mirror into the extracted core): the slope over 10 to 90%
      of the trip, the start step as the ramp's line taken back to the edge
      that began it, and the delay from the trip to the edge of osc;
@@ -808,11 +1056,11 @@ Model
         - tt
         - ss_cold
         - ff_hot
-      * - model frequency at code 142 (kHz)
+      * - model frequency at code 139 (kHz)
         - 96.96
         - 79.33
         - 122.36
-      * - transistor frequency at code 142 (kHz)
+      * - transistor frequency at code 139 (kHz)
         - 96.92
         - 79.31
         - 122.33
@@ -828,7 +1076,7 @@ Model
         - 99.90
         - 100.10
         - 100.02
-      * - charge current at code 142 (uA)
+      * - charge current at code 139 (uA)
         - 0.6393
         - 0.6488
         - 0.6564
@@ -864,8 +1112,11 @@ Runs outside CI are make targets, recorded in ``runs/``:
      - Record
    * - ``make enumeration``
      - ``runs/enumeration.rst``
+   * - ``make tracking``
+     - ``runs/tracking.rst``, ``runs/tracking_fit.rst`` and the constants
+       ``kadro/tracking.toml``
    * - ``make trim``
-     - ``runs/trim.rst``
+     - ``runs/trim.rst``, ``runs/trim_temperature.rst``
    * - ``make model-extremes``
      - ``runs/model_extremes.rst``
    * - ``make crossings``
@@ -874,6 +1125,16 @@ Runs outside CI are make targets, recorded in ``runs/``:
      - ``runs/mismatch.rst``
    * - ``make wake-cases``
      - ``runs/wake_cases.rst``
+   * - ``make supply-term``
+     - ``runs/supply_term.rst``
+   * - ``make codestep-late``
+     - ``runs/codestep_late.rst``
+   * - ``make fastest``
+     - ``runs/fastest.rst``
+   * - ``make detector-delay``
+     - ``runs/detector_delay.rst``
+   * - ``make second-state``
+     - ``runs/second_state.rst``
    * - ``make pd-sweep``
      - ``runs/qualifier_pd_sweep.rst``
    * - ``make curves``
@@ -887,7 +1148,12 @@ Not run:
 - the ladder bench on the extracted core, since it is a DC run of
   kadro_res and extraction adds only capacitance;
 - VCCD apart from VDDA;
-- a code step at other points of a phase than its middle.
+- a code write at other places in a phase than just after its rising edge,
+  its middle and 90% of it;
+- the tracked code under a temperature that changes while the macro runs,
+  since every trim run holds one temperature;
+- the trim's frequency measurement with a tester's resolution, since the
+  benches take the frequency from simulated edges.
 
 Curves
 ------

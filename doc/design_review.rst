@@ -532,9 +532,168 @@ record of ``make supply-term``, whose transients step at 2 ns (row 45).
        1.09%.
      - medium
      - The supply-term bench steps at 2 ns, and 1 ns moves its frequencies
-       by under 0.003%. The benches of ``signoff/kadro.toml`` still step at
-       20 ns, and at ff_hot read the frequency up to 0.22% above the
-       supply-term run.
+       by under 0.003%. The decks that measure a frequency in CI (osc,
+       core_osc, supply, temp, and the oscillator runs of the trim, drift
+       and model benches) keep the 20 ns step but run at reltol = 3e-5,
+       where every cycle of a run at tt, 55 C agrees within 0.012% with
+       runs at 5 ns or at reltol = 1e-5, for a third more time where 2 ns
+       costs four times (Design failures, "Oscillator periods 0.23% short
+       at the default tolerance").
      - ``make supply-term``: every settled ramp of a run gives the same
        delay within 0.1 ns, and the terms add up to the loop's change within
-       0.05% at every corner.
+       0.05% at every corner. supply at ff_hot at reltol = 3e-5: 0.04%,
+       against -0.04% in the supply-term run.
+   * - 46
+     - The 1% absolute accuracy had been narrowed to 27 C with no pending
+       row. With one code set at 27 C the trimmed frequency moved by up to
+       -3.04% over -40 to 85 C, the README's "within 0.5%" held only at the
+       trim point, and it called the macro a hard macro while the mirror is
+       a schematic.
+     - high
+     - The controller moves the code with temperature by one formula
+       (Trim, in the datasheet). The trim bench writes the tracked code at
+       -40 and 85 C at the corner's own supply, and the row trim_temp holds
+       it within 1%. The README's opening gives the conditions of each
+       figure, and kadro_osc stands in the pending list until it is drawn
+       whole.
+     - trim at every corner (trim_temp, and trim_temp_untracked printed);
+       ``make trim`` (``runs/trim.rst``, ``runs/trim_temperature.rst``):
+       the tracked code holds -0.39 to +0.54% over the nine points of
+       temperature and supply at each of the 15 corners, and within 0.55%
+       with the temperature read 3 C off and over ten mismatch samples at
+       each end. The 27 C code alone leaves up to -2.84%.
+   * - 47
+     - Documents claimed what their runs contradict: ready rising again
+       after a 0.8 V sag, the SDC's 187.4 kHz in no record, the eq. (30)
+       rows with no run behind them, curves that named their runs
+       elsewhere.
+     - medium
+     - Each claim corrected from a run: the sag texts from the wake_sag
+       bench, the fastest oscillator recorded by ``make fastest`` and named
+       in the SDC, eq. (30) computed from the model bench's figures by
+       ``make detector-delay``, and each curve's run named beside it.
+     - ``runs/wake_cases.rst``, ``runs/fastest.rst``,
+       ``runs/detector_delay.rst``, ``curves/README.rst``.
+   * - 48
+     - The reference's second state at fs, -40 C, 1.62 V with low passives
+       had no entry in the design failures.
+     - low
+     - Recorded, no change in the circuit (row 40).
+     - ``make second-state`` (``runs/second_state.rst``).
+   * - 49
+     - The correction runs off the ladder at both ends: fs with low
+       passives needs codes near 0 and fewer at -40 C, ff with high
+       passives codes near 250 and more at 85 C.
+     - high
+     - The ladder spans 0.71 to 1.41 of the R for 100 kHz at tt (693.8 to
+       1367.7 kohm, ladder bench at tt), with N0 = 517.5 from the ladder.
+       The controller saturates at 0 and 255, and the datasheet gives the
+       span of code27, 10.5 to 248.25, over which the correction stays inside
+       the ladder from -40 to 85 C.
+     - ``make tracking`` (``runs/tracking_fit.rst``); ``make trim``: the
+       codes reached run from 13 to 245 (code27 from 23.25 to 237.5, samples included), and ten mismatch samples at
+       each end of the range stay within -0.44% with the tracked code and -0.55% with the reading 3 C off.
+   * - 50
+     - The 1% budget did not close: two roundings, 0.95% of supply change
+       at ff, 85 C, and 0.35 to 0.69% of coefficient spread with one pair of
+       constants.
+     - high
+     - code27 is stored with two fractional bits, so the code is rounded
+       once. The supply change at ff_hot fell from 1.09% to under 0.05%
+       (row 43). d is fitted at each corner's own code27 with terms in the
+       code, which leaves 0.295% of residual.
+     - ``make trim``: worst over the nine points +0.54% (sf, nominal passives,
+       -40 C), and
+       0.55% with the temperature read 3 C off either way.
+   * - 51
+     - R(code) carries two temperature coefficients: the resistor heads
+       have none, so the drift at a fixed code differs between the ends of
+       the ladder.
+     - medium
+     - d has terms in t·q and t²·q. It is also fitted at each corner's own
+       code27 rather than at the fixed codes, since the detector delay's
+       share of the period, and with it part of the drift, follows the
+       frequency, which a fixed code sets apart at each corner and which the
+       trim brings to 100 kHz everywhere. Fitted at the fixed codes 0, 139
+       and 255, the same terms leave 0.345% at the trimmed codes against
+       0.295%. d is the relative change of R that restores the 27 C
+       frequency, not the frequency's drift, since the frequency runs as
+       about R^-0.98.
+     - ``make tracking``: drift runs at codes 0, 139 and 255 at -40, -10,
+       27, 55 and 85 C over the 15 corners (``runs/tracking.rst``), and
+       the fit (``runs/tracking_fit.rst``).
+
+Rows 52 to 57 come from a review of the changed plan (the steering that
+breaks before it makes, the tracked code's arithmetic and fit, and the
+production trim), by a reviewer who had only the specification and the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 52
+     - By the plan's own figures the ladder is too short for the tracked
+       code at its ends: fs with low passives at code27 near 0 loses up to
+       16 codes at -40 C, ff with high passives near 249 wants 258 at
+       85 C.
+     - high
+     - None in the ladder. With the steering that breaks first the
+       frequencies fell, and the corners trim to code27 from
+       23.25 to 237.5,
+       samples included,, inside the span over which the correction holds.
+     - ``make trim`` over 15 corners and ten mismatch samples at each end:
+       -0.44% with the tracked code and -0.55% with the reading 3 C off.
+   * - 53
+     - The 1% budget recomputed: a 3 C reading error costs 0.16 to 0.18%,
+       quantisation 0.23% (0.35% where a step is 1.5 times nominal), the
+       supply 0.30%, so about 1.0 to 1.2% in all.
+     - high
+     - None in the scheme: the supply term fell under 0.05% and the
+       measured terms add to well under 1%.
+     - ``make trim``: the rounding of code27 leaves at most 0.21% at the
+       trim point, the supply 0.30% at 27 C, the fit 0.295%, and a reading
+       3 C off adds up to 0.27% to a part's worst point; the worst point of
+       all is 0.55%.
+   * - 54
+     - A temperature reading outside the range was not held: a reading of
+       -32768 or 32767 gives code 255, and 64-bit arithmetic overflows for a
+       32-bit raw reading.
+     - medium
+     - The controller holds T to -40 to 85 C before the polynomial, and the
+       evaluation refuses any intermediate value beyond 64 bits.
+     - tests/test_tracking.py: readings of -41, 86, -32768, 32767 and 2^40,
+       every code27 at the range's ends and at ±32767 within 64 bits, and a
+       planted coefficient that overflows.
+   * - 55
+     - The tester's procedure was undefined at the ends of the ladder,
+       without a bracket, and with noise.
+     - low
+     - Every batch stays within 0 to 255, a part past either end keeps that
+       end only once the end code itself is measured, codes are never run
+       twice, and a part with no bracket after four batches fails.
+     - tests/test_trim_search.py: targets beyond both ends, a frequency
+       that falls with the code, a short batch, a zero frequency, and a
+       search cut off at two batches.
+   * - 56
+     - With the steering broken first, the charge node ichg might float in
+       power-down.
+     - low
+     - None. chg1_b is low and dis1 high while en is low, so ichg rests on
+       the empty c1 through its steering switch. That PMOS switch does not
+       pull ichg fully to ground: at ff_hot, 1.98 V, 85 C it rests at
+       0.169 V, held by leakage, and brings about 2 fC to C1 at enable.
+     - pd at ff_hot prints ichg_max, the highest ichg over the last 10 us
+       of power-down.
+   * - 57
+     - The plan still defined d as the frequency's drift at fixed codes and
+       described a successive-approximation trim, beside the new text.
+     - low
+     - The datasheet gives one definition of d and the production trim as
+       run.
+     - The datasheet, section Trim.

@@ -247,6 +247,9 @@ Oscillator periods 0.23% short at the default tolerance
    blocks, which costs about a third more time. The wake, code-step and
    start-up decks keep 1e-4, since their figures are times and phase shares
    with margins far above that error.
+   At 3e-5 the steps next to the enable edge came closer than the seven
+   digits that osc.sp printed, and one mismatch sample at ss_cold wrote the
+   same time twice, which the reader refuses. Those decks print ten digits.
 
 Second state of the reference at fs, -40 C, 1.62 V with low passives
    A DC sweep of the reference over the codes at that point lands near the

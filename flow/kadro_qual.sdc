@@ -1,9 +1,9 @@
 current_design kadro_qual
 
-# osc is fastest at trim code 255 at fs, 1.62 V, -40 C with low passives:
-# 187.4 kHz (5.34 us) on the extracted core, as `make fastest` records it
-# in doc/runs/fastest.rst, so 5 us keeps 6% in hand. Its shorter phase
-# there, 49.5% or 2.64 us, stays above the 2.5 us half period timed here.
+# osc is fastest at trim code 255 at ss, 1.98 V, -40 C with low passives:
+# 191.7 kHz (5.22 us) on the extracted core, as `make fastest` records it
+# in doc/runs/fastest.rst, so 5 us keeps 4% in hand. Its shorter phase
+# there, 49.98% or 2.61 us, stays above the 2.5 us half period timed here.
 set clk_period 5000
 create_clock -name osc -period $clk_period [get_ports osc]
 set_clock_uncertainty -setup 0.2 [get_clocks osc]

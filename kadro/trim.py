@@ -1,5 +1,7 @@
+import json
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -106,3 +108,18 @@ def worst_error_pct(frequencies, target):
         raise MeasureError("no frequency to judge")
     worst = max(frequencies, key=lambda frequency: abs(frequency - target))
     return 100 * (worst - target) / target
+
+
+def read_trim_runs(path):
+    """code27 in quarters and the frequency at each (temperature, supply, code) from a trim bench's trim.json."""
+    try:
+        data = json.loads(Path(path).read_text())
+        quarters = data["quarters"]
+        runs = {(float(t), float(v), int(code)): float(f) for t, v, code, f in data["runs"]}
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    if isinstance(quarters, bool) or not isinstance(quarters, int):
+        raise MeasureError(f"{path}: quarters = {quarters!r}, not a whole number")
+    return quarters, runs

@@ -3,7 +3,6 @@
 
 Draws the datasheet's curves from a signoff run of plots/curves.toml:
 waves.png, freq.png, code.png, wake.png and trim.png."""
-import json
 import argparse
 import csv
 import math
@@ -18,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kadro import post, tracking
 from kadro.edges import find_edges
 from kadro.errors import MeasureError
+from kadro.trim import read_trim_runs
 from kadro.wrdata import read_wrdata
 
 TYPICAL = "tt"
@@ -103,18 +103,11 @@ def tracked_points(path, supply, temperatures, constants):
     """The error against 100 kHz at each temperature at supply, with the tracked code and with the 27 C code, from
     one trim run's trim.json."""
     try:
-        data = json.loads(Path(path).read_text())
-        quarters = data["quarters"]
-        runs = {(float(t), float(v), int(code)): float(f) for t, v, code, f in data["runs"]}
-    except FileNotFoundError:
-        raise CurveError(f"{path}: no such file") from None
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CurveError(f"{path}: cannot be read ({error})") from None
-    try:
+        quarters, runs = read_trim_runs(path)
         code27 = constants.code(constants.reference_temp, quarters)
         codes = [(constants.code(temperature, quarters), code27) for temperature in temperatures]
     except MeasureError as error:
-        raise CurveError(f"{path}: {error}") from None
+        raise CurveError(str(error)) from None
     errors = []
     for temperature, pair in zip(temperatures, codes):
         found = [runs.get((float(temperature), float(supply), code)) for code in pair]

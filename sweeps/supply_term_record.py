@@ -10,10 +10,12 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kadro.errors import MeasureError
 from kadro.logfile import read_log_figures
 from kadro.supply_term import SHARE_FLOOR, STEP, TERMS, shares
+from record import RecordError, table, verdict
 
 BENCH = "supply_term"
 PLACES = ("1v62", "1v98")
@@ -34,10 +36,6 @@ WORDS = {"iref": "Iref", "mirror": "Ic/Iref", "vtrip": "Detector trip", "step": 
          "rest": "Rest"}
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_corners(path):
     try:
         config = tomllib.loads(Path(path).read_text())
@@ -49,17 +47,6 @@ def read_corners(path):
     if not corners or BENCH not in [bench.get("name") for bench in config.get("bench", [])]:
         raise RecordError(f"{path}: needs [[corner]] entries and the bench {BENCH}")
     return corners
-
-
-def verdict(path):
-    path = Path(path)
-    try:
-        lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise RecordError(f"{path}: no such file, so the run's verdict is unknown") from None
-    if not lines or not lines[-1].startswith("SIGNOFF "):
-        raise RecordError(f"{path}: the last line is no verdict")
-    return lines[-1]
 
 
 def figure_names():
@@ -78,14 +65,6 @@ def corner_figures(run, corner):
     except MeasureError as error:
         raise RecordError(str(error)) from None
     return figures
-
-
-def table(header, lines):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for entries in [header, *lines]:
-        out.append(f"   * - {entries[0]}")
-        out += [f"     - {entry}" for entry in entries[1:]]
-    return out
 
 
 def share(figures, term):

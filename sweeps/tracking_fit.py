@@ -15,10 +15,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kadro import tracking
 from kadro.errors import MeasureError
 from kadro.trim import TOP
+from record import table
 
 REFERENCE = 27
 FRACTION_BITS = 2
@@ -197,14 +199,6 @@ def constants_text(constants, command):
     for power_t, power_q, value in constants.terms:
         lines += ["", "[[term]]", f"t = {power_t}", f"q = {power_q}", f"coefficient = {value}"]
     return "\n".join(lines) + "\n"
-
-
-def table(header, lines):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + lines:
-        out.append("   * - " + str(row[0]))
-        out += [f"     - {value}" for value in row[1:]]
-    return out
 
 
 def record_text(constants, n0_by_corner, residuals, worst_fixed, runs, command):

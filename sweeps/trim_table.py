@@ -5,7 +5,6 @@ Writes the trimmed error at -40, 27 and 85 C, worst over 1.62, 1.8 and 1.98 V, w
 27 C code alone, for every corner of a signoff run of the trim sweep, from each corner's trim.json."""
 import argparse
 import datetime
-import json
 import sys
 import tomllib
 from pathlib import Path
@@ -14,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kadro import tracking
 from kadro.errors import MeasureError
+from kadro.trim import read_trim_runs
 
 TARGET = 100e3
 TEMPERATURES = (-40, 27, 85)
@@ -22,14 +22,7 @@ SUPPLIES = (1.62, 1.8, 1.98)
 
 def corner_errors(path, constants):
     """code27, and for each temperature the tracked code and the worst signed errors with it and with code27."""
-    try:
-        data = json.loads(Path(path).read_text())
-        quarters = data["quarters"]
-        runs = {(float(t), float(v), int(code)): float(f) for t, v, code, f in data["runs"]}
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    quarters, runs = read_trim_runs(path)
     code27 = constants.code(constants.reference_temp, quarters)
     rows = []
     for temperature in TEMPERATURES:

@@ -2,12 +2,12 @@ Curves
 ======
 
 The curves are drawn by ``make curves``, which runs ``signoff sim
-plots/curves.toml waves freq wake`` into ``build/curves`` and then
+plots/curves.toml waves freq wake tracked`` into ``build/curves`` and then
 ``plots/curves.py``, which reads that run's records and figures and refuses a
 missing or garbled one. kadro_core is simulated extracted from its layout
 (capacitance only), and the mirror and the kit cells from their schematics,
 which is what "extracted core" means below. Every run but the code sweep is
-at the default trim code, 142. The wake-up run cosimulates the
+at the default trim code, 139. The wake-up run cosimulates the
 qualifier's RTL through Verilator in ngspice's d_cosim.
 
 .. list-table::
@@ -31,9 +31,15 @@ qualifier's RTL through Verilator in ngspice's d_cosim.
      - tt, ss_cold, ff_hot
      - extracted core
    * - ``code.png``
-     - Frequency against trim code at codes 0, 32, 64, 96, 128, 142, 160, 192, 224 and 255, each corner at its
+     - Frequency against trim code at codes 0, 32, 64, 96, 128, 139, 160, 192, 224 and 255, each corner at its
        own supply and temperature
      - ``freq`` (``plots/freq.sp``)
+     - tt, ss_cold, ff_hot
+     - extracted core
+   * - ``trim.png``
+     - Error against 100 kHz from -40 to 85 C in seven steps, each corner at its own supply, trimmed at 27 C and
+       1.8 V, with the temperature-tracked code and with the 27 C code alone
+     - ``tracked`` (``benches/trim.py --curve``)
      - tt, ss_cold, ff_hot
      - extracted core
    * - ``wake.png``

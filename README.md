@@ -1,11 +1,18 @@
 # KADRO
 
-KADRO is a 100 kHz relaxation-oscillator hard macro for SKY130 that draws a few
-microamperes. It clocks the always-on monitor controller of an optical-link
-transceiver, so it has a power-down pin and a wake-up qualifier that passes the
-clock only once it has settled. It runs from 1.62 to 1.98 V and from -40 to
-85 C. An eight-bit resistor trim, set once at 27 C and 1.8 V, brings it to
-100 kHz within 0.5%.
+KADRO is a 100 kHz relaxation oscillator for SKY130 that draws a few
+microamperes, built to become a hard macro: its core is drawn and extracted,
+while its current mirror is still a schematic, so the macro kadro_osc stands in
+`signoff/pending` until it is drawn whole. It clocks the always-on monitor
+controller of an optical-link transceiver, so it has a power-down pin and a
+wake-up qualifier that passes the clock only once it has settled. It runs from
+1.62 to 1.98 V and from -40 to 85 C. An eight-bit resistor trim is set once at
+27 C and 1.8 V, stored with two fractional bits, and moved with temperature by
+the controller through one published formula. Trimmed so, it runs at 100 kHz
+within 0.54% over the whole range of temperature and supply at every process
+and passive corner run, and within 0.55% with the temperature read 3 C off or
+under mismatch at the two ends of the trim range (`make trim`, extracted core).
+The 27 C code alone leaves up to 2.84%.
 
 The oscillator is threshold-referenced. The reference forces the gate-source
 voltage of an NMOS device N1 across a res_high_po resistor R, so Iref = Vgs1/R.
@@ -53,7 +60,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro,
 its pins, its electrical characteristics at the locked corners and over a
 135-point enumeration, the trim, the wake-up sequence and how to integrate it.
 
-![kadro_core layout, 177 by 161 um](doc/kadro_core_layout.png)
+![kadro_core layout, 177 by 165 um](doc/kadro_core_layout.png)
 
 ## Results
 
@@ -130,31 +137,42 @@ as the mirror's gate node settles. That row stays in `signoff/pending` after
 three recorded attempts ([doc/failures.rst](doc/failures.rst)).
 
 Runs too long for CI are make targets whose results, misses included, are
-recorded in `doc/runs/`. `make trim` trims each of the 15 process and passive
-combinations at 27 C and 1.8 V, then runs that code over supply and
-temperature, and trims ten mismatch samples at both ends of the range. At 27 C
-and 1.8 V every corner trims to 100 kHz within 0.137% (0.190% over the
-samples), within 0.717% from 1.62 to 1.98 V, and within 3.04% over the whole
-range of temperature and supply, with codes from 17 to 244
-([doc/runs/trim.rst](doc/runs/trim.rst)). `make enumeration` runs osc and wake
-at 135 points (five
-processes, -40, 27 and 85 C, 1.62, 1.8 and 1.98 V, passives low, nominal and
-high) and pd at the 45 with nominal passives, at the default code. There the
-frequency leaves 75 to 125 kHz at 45 points (72.81 kHz to 134.3 kHz), all
-pairing a passive corner with the transistor and temperature corners that move
-the frequency the same way. The passives alone span 1.68 to 1 against a window
-of 1.67 to 1, so no default code can centre them, and they stay in
-`signoff/pending` beside the trimmed figures. Every other figure holds at every
-point. `make crossings`, `make mismatch` and `make wake-cases` record the
-crossings, thirty mismatch samples at each corner and the wake cases from a
-supply ramp and through a VDDA sag ([doc/crossings.rst](doc/crossings.rst)),
-and `make model-extremes` the model at the enumeration's two frequency
-extremes. `make supply-term` splits the frequency's change from 1.62 to 1.98 V
-at each locked corner into Iref, the charge mirror, the detector trip, the start
-step and the detector delay, each from a block run at both supplies
-([doc/runs/supply_term.rst](doc/runs/supply_term.rst)). `make pd-sweep` steps
-pd across the edges of osc in 1 ns steps on the flow's gate-level netlist, and
-`make curves` draws the datasheet's curves.
+recorded in `doc/runs/`. `make tracking` runs the oscillator at codes 0, 139
+and 255 from -40 to 85 C at each of the 15 process and passive combinations and
+fits the controller's constants on them (`kadro/tracking.toml`, largest residual
+0.295%, [doc/runs/tracking_fit.rst](doc/runs/tracking_fit.rst)). `make trim`
+trims each of the 15 combinations at 27 C and 1.8 V, runs the tracked code and
+the 27 C code at -40, 27 and 85 C and 1.62, 1.8 and 1.98 V, the tracked code
+again with the temperature read 3 C low and high, and ten mismatch samples at
+both ends of the range. At 27 C and 1.8 V every corner trims to 100 kHz within
+0.18% (0.21% over the samples) and within 0.30% from 1.62 to 1.98 V. With the
+tracked code every corner stays within -0.39 to +0.54% over the whole range,
+and within 0.55% with the reading 3 C off and over the samples; the 27 C code
+alone leaves up to -2.84%. The codes reached run from 13 to 245
+([doc/runs/trim.rst](doc/runs/trim.rst),
+[doc/runs/trim_temperature.rst](doc/runs/trim_temperature.rst)).
+`make enumeration` runs osc and wake at 135 points (five processes, -40, 27 and
+85 C, 1.62, 1.8 and 1.98 V, passives low, nominal and high) and pd at the 45
+with nominal passives, at the default code. There the frequency leaves 75 to
+125 kHz at 45 points (72.98 to 133.27 kHz), all pairing a passive corner with
+the transistor and temperature corners that move the frequency the same way.
+The passives alone span 1.68 to 1 against a window of 1.67 to 1, so no default
+code can centre them, and they stay in `signoff/pending` beside the trimmed
+figures. Every other figure holds at every point. `make crossings`, `make
+mismatch` and `make wake-cases` record the crossings, thirty mismatch samples
+at each corner and the wake cases from a supply ramp and through a VDDA sag
+([doc/crossings.rst](doc/crossings.rst)), and `make model-extremes` the model
+at the enumeration's two frequency extremes. `make supply-term` splits the
+frequency's change from 1.62 to 1.98 V at each locked corner into Iref, the
+charge mirror, the detector trip, the start step and the detector delay, each
+from a block run at both supplies
+([doc/runs/supply_term.rst](doc/runs/supply_term.rst)). `make codestep-late`
+writes the code at 90% of a high phase, `make fastest` finds the fastest
+oscillator at code 255 for the qualifier's clock, `make detector-delay` sets
+the detector delay against Relaxation Oscillators, section 1.3.1, eq. (30), and
+`make second-state` starts the reference in its second state and kicks it
+out. `make pd-sweep` steps pd across the edges of osc in 1 ns steps on the
+flow's gate-level netlist, and `make curves` draws the datasheet's curves.
 
 ## Use
 
@@ -184,10 +202,10 @@ signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 | rtl/ | kadro_qual.sv, its d_cosim wrapper and the make rules that build it |
 | model/ | kadro_model.sv, the real-number model of kadro_osc |
 | flow/ | the stock flow's configuration, SDC and script for kadro_qual, and the gate-level pd sweep |
-| benches/ | ngspice decks, the loop, model, logic, flow, trim and supply-term bench scripts, the trim register's include, the logic and model testbenches, and the post-scripts of the measurements |
-| kadro/ | the measurement code: wrdata reading, edges, oscillator, wake-up, jitter, ladder and code-step figures, the trim search, the model's block runs, the supply terms, flow reports |
+| benches/ | ngspice decks, the loop, model, logic, flow, trim, drift, second-state and supply-term bench scripts, the trim register's include, the logic and model testbenches, and the post-scripts of the measurements |
+| kadro/ | the measurement code: wrdata reading, edges, oscillator, wake-up, jitter, ladder and code-step figures, the production trim, the controller's temperature-tracked code and its constants (`kadro/tracking.toml`, written by `make tracking`), the model's block runs, the supply terms, the second state, flow reports |
 | signoff/ | the configurations, the locked limits and the pending list |
-| sweeps/ | configurations of the runs outside CI (enumeration, trim, model extremes, supply terms, crossings, mismatch, wake cases), their generators and their recorders |
+| sweeps/ | configurations of the runs outside CI (enumeration, drift runs of the tracked code and its fit, trim, model extremes, supply terms, crossings, mismatch, wake cases, late code writes, fastest oscillator, detector delay, second state), their generators and their recorders |
 | plots/ | the runs and the script that draw the datasheet's curves |
 | tests/ | pytest tests of the measurements and the recorder, the qualifier's Icarus testbench, and the planted faults in tests/faults |
 | doc/ | the datasheet and its curves, the design review, the design failures, the records of the runs outside CI and the layout plot |
