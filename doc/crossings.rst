@@ -88,11 +88,13 @@ Thirty fixed-seed samples at each locked corner run the osc and startup
 benches. Before the mirror was resized, ten samples at typical gave 94.6
 to 104.0 kHz (a sigma of about 2.6%), because the 16/4 low-threshold
 mirror from P1 to the charge output set Ic with a sigma of 3.0%. With P1
-and the charge output at 80/16, thirty samples give 95.70 to 97.91 kHz at
-typical (sigma 0.58 kHz, 0.59%), 78.1 to 80.3 kHz at ss_cold and 120.7 to
-123.2 kHz at ff_hot. Duty stays within 49.7 to 50.2%, the reference starts
-within 2.8 us, and the smallest headroom is 0.164 V at ss_cold and
-0.055 V at ff_hot. CI keeps ten samples at each corner for duty and ten at
+and the charge output at 80/16, thirty samples of the final circuit at the
+default code, 139, give 95.41 to 98.62 kHz at typical (mean 97.13 kHz,
+sigma 0.576 kHz, 0.59%), 78.16 to 81.24 kHz at ss_cold (sigma 0.70%) and
+119.7 to 123.4 kHz at ff_hot (sigma 0.55%), from the extracted core. Duty
+stays within 49.85 to 50.33%, the reference starts within 2.69 us, and the
+smallest headroom is 0.163 V at ss_cold and 0.055 V at ff_hot, from the
+schematic. CI keeps ten samples at each corner for duty and ten at
 typical for the frequency (the row freq_mismatch).
 
 .. include:: runs/mismatch.rst

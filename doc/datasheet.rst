@@ -1,18 +1,23 @@
 KADRO relaxation oscillator
 ===========================
 
-KADRO is a 100 kHz relaxation-oscillator hard macro for SKY130 that draws
-about 2.5 uA. It clocks the always-on monitor controller of an optical-link
+KADRO is a 100 kHz relaxation oscillator for SKY130 that draws about
+2.5 uA. It clocks the always-on monitor controller of an optical-link
 transceiver. A power-down pin stops it, and a wake-up qualifier passes the
 clock only after four settled cycles, so the first clock edge that the
-controller sees is a whole one. An eight-bit resistor trim, set once at
-27 C and 1.8 V, brings the frequency to 100 kHz within 0.14% at
-every process and passive corner that was run, and within 0.72% from
-1.62 to 1.98 V. Untrimmed, at its default code, the macro holds 75 to
-125 kHz at the locked corners, but not at every combination of process,
-passives, supply and temperature (see Beyond the locked corners). The
-power-down current is 23.3 nA at the fast corner, 1.98 V, 85 C, and at
-most 78 nA over the enumeration.
+controller sees is a whole one. An eight-bit resistor trim is set once at
+27 C and 1.8 V and stored with two fractional bits, and the controller
+moves it with temperature by one formula (see Trim). Trimmed so, the
+frequency stays at 100 kHz within 0.54% from -40 to 85 C and 1.62 to
+1.98 V at every process and passive corner that was run, and within 0.55%
+with the temperature read 3 C off or under mismatch at the two ends of the
+trim range. Untrimmed, at its default code, the macro holds 75 to 125 kHz
+at the locked corners, but not at every combination of process, passives,
+supply and temperature (see Beyond the locked corners). The power-down
+current is 23.3 nA at the fast corner, 1.98 V, 85 C, and at most
+78 nA over the enumeration. The core is drawn and extracted, and the
+current mirror is still a schematic, so the macro is not yet a hard macro
+with its own layout.
 
 Operation
 ---------
@@ -816,7 +821,7 @@ Written at any other moment, the phase that holds the write has run part
 of its ramp at the old slope. From the default code to all zeros the
 period lengthens about 1.35 times, and a write in mid-phase leaves that
 phase at @MIDPHASE@ of the new period (code-step bench), and one at 90% of a
-high phase @LATE@ (``make codestep-late``, ``runs/codestep_late.rst``). An
+high phase 36.56 to 36.87% (``make codestep-late``, ``runs/codestep_late.rst``). An
 ideal current source would still leave about 38% for the late write, so no
 mirror keeps 40% for every moment of such a write. The row
 codestep_min_phase stays in ``signoff/pending`` for that reason.
@@ -889,8 +894,10 @@ range (see Trim). Every other figure holds at every point. The power-down
 current peaks at 78.3 nA at fs, 1.98 V, 85 C.
 
 The crossings, thirty mismatch samples at each corner and the wake cases
-are recorded in ``crossings.rst`` and ``runs/``. Thirty samples at tt give
-95.70 to 97.91 kHz, and 120.69 to 123.15 kHz at ff_hot.
+are recorded in ``crossings.rst`` and ``runs/``. Thirty samples at the
+default code give 95.41 to 98.62 kHz at tt (sigma 0.59%) and 119.7 to
+123.4 kHz at ff_hot (sigma 0.55%), extracted core (``make mismatch``,
+``runs/mismatch.rst``).
 
 .. image:: curves/freq.png
    :alt: frequency against supply and temperature at tt, ss_cold and ff_hot

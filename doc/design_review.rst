@@ -313,7 +313,7 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
      - high
      - Every switch is 40/0.15, under 40 ohm at ss, -40 C with its source
        at 0.3 V, so the six switches that the 127 to 128 carry adds stay
-       under a tenth of a step. The 255 equal units are 1.41/9.9 (about
+       under a tenth of a step. The 255 equal units are 1.41/10.27 (about
        0.7% sigma each), drawn in one array with dummies.
      - The ladder bench at every corner over ten samples holds
        ladder_step_min (at least 0.5) and ladder_step_max (at most 1.5).
@@ -324,7 +324,7 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
        contradicted R(code).
      - medium
      - A trim pin is its switch's gate, a high bit shorts its section and
-       the frequency rises with the code. The default code, 142, is the
+       the frequency rises with the code. The default code, now 139, is the
        trim register's reset value and every untrimmed row is judged at
        it. The code may change while the macro runs.
      - The code-step bench at every corner: ref_ok stays high
@@ -389,7 +389,7 @@ schematic. Parts that are not built yet are listed in ``signoff/pending``.
        parameters never acted.
      - medium
      - The slope, the start step and the delay come from the macro itself
-       at codes 0, 142 and 255, the start step is in the half period, the
+       at codes 0, the default and 255, the start step is in the half period, the
        delay is taken at the running slope, and R(code) and Vgs1(code)
        come from the ladder run biased by the reference.
      - The model bench at every corner (model_match, and model_trim_match

@@ -18,6 +18,8 @@ croute osc_out 0 20f
 
 .control
 set num_threads=1
+* At reltol=1e-4 some cycles come out 0.23% short, so the period is taken at 3e-5
+option reltol=3e-5
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

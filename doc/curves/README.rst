@@ -60,6 +60,6 @@ with low resistors and capacitors. Each sweep of ``freq.png`` moves one
 condition and keeps the other two and the passives of its corner, so the
 temperature curve of ss_cold is at 1.62 V and that of ff_hot at 1.98 V. The
 dashed lines are the untrimmed limits, 75 and 125 kHz. ff_hot lies above
-125 kHz at 27 C and colder (127.3 kHz at -40 C), as the enumeration in
+125 kHz at 27 C and colder (125.3 kHz at 27 C, 127.8 kHz at -40 C), as the enumeration in
 ``doc/runs/enumeration.rst`` also records for the low passives. In
 ``code.png`` the dashed line is 100 kHz.
