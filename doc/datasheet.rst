@@ -219,7 +219,7 @@ Electrical characteristics
 --------------------------
 
 The locked-corner figures come from ``signoff run signoff/kadro.toml`` as
-``.ci/run`` ran it on a clean clone on 2026-12-25, at the default code 139.
+``.ci/run`` ran it on a clean clone on 2026-12-26, at the default code 139.
 "Extracted core" means kadro_core extracted from its layout (capacitance
 only) with the mirror and the kit cells from their schematics. signoff
 writes such a row as "met on the schematic", because the mirror is not
@@ -244,38 +244,38 @@ since the passives do not move leakage.
      - Netlist
    * - freq_typ, frequency (kHz)
      - 95 to 105
-     - 96.92
+     - 97.30
      - 
      - 
      - 
      - extracted core
    * - freq_corners, frequency (kHz)
      - 75 to 125
-     - 96.92
-     - 79.31
-     - 122.32
-     - 72.81 / 96.92 / 134.32, 45 points outside
+     - 97.30
+     - 79.92
+     - 121.95
+     - 72.98 / 97.30 / 133.27, 45 points outside
      - extracted core
    * - freq_supply, change from 1.62 to 1.98 V (%)
      - at most 3
-     - 0.41
-     - 0.24
-     - 0.95
+     - 0.21
+     - 0.39
+     - 0.04
      - 
      - extracted core
    * - duty, 10 mismatch samples (%)
      - 40 to 60
-     - 49.82 to 50.15
-     - 49.91 to 50.17
-     - 49.81 to 50.15
-     - 49.58 / 49.93 / 50.01
+     - 49.85 to 50.31
+     - 49.86 to 50.28
+     - 49.85 to 50.33
+     - 50.01 / 50.02 / 50.03
      - extracted core
    * - idd_run, running current of kadro_osc (uA)
      - at most 5
-     - 2.46
+     - 2.49
      - 
      - 
-     - 1.82 / 2.46 / 3.44
+     - 1.84 / 2.49 / 3.48
      - extracted core
    * - idd_pd, power-down current of kadro_osc (nA)
      - at most 100
@@ -286,10 +286,10 @@ since the passives do not move leakage.
      - extracted core
    * - wake_ready, enable to ready (us)
      - at most 80
-     - 43.53
-     - 53.17
-     - 33.97
-     - 30.80 / 43.53 / 58.40
+     - 43.32
+     - 52.75
+     - 33.96
+     - 31.32 / 43.32 / 57.86
      - extracted core, RTL
    * - wake_early_pulses, clk pulses before ready
      - 0
@@ -300,30 +300,30 @@ since the passives do not move leakage.
      - extracted core, RTL
    * - wake_min_phase, shortest clk phase after ready (% of period)
      - at least 40
-     - 49.93
-     - 49.98
-     - 49.89
-     - 49.57 / 49.93 / 50.00
+     - 46.61
+     - 47.94
+     - 44.92
+     - 44.92 / 46.61 / 47.94
      - extracted core, RTL
    * - ref_start, reference start-up (us)
      - at most 10
-     - 1.79
-     - 2.57
-     - 0.91
+     - 1.77
+     - 2.51
+     - 0.90
      - 
      - schematic
    * - ref_loop, phase margin of the reference loop (deg)
      - at least 45
      - 82.5
-     - 83.0
+     - 83.1
      - 81.8
      - 
      - schematic
    * - model_match, model against transistors (%)
      - at most 2
-     - 0.041
-     - 0.026
-     - 0.024
+     - 0.051
+     - 0.032
+     - 0.096
      - 
      - model and extracted core
    * - logic_bench, failed checks
@@ -381,22 +381,22 @@ The project holds further rows of its own:
      - Netlist
    * - freq_mismatch, 10 samples (kHz)
      - 95 to 105
-     - 96.24 to 97.86
+     - 96.77 to 98.03
      - 
      - 
      - extracted core
    * - supply_window_min and supply_window_max, frequency at 1.62 and
        1.98 V (kHz)
      - 75 to 125
-     - 96.77 to 97.17
-     - 79.31 to 79.51
-     - 122.33 to 123.50
+     - 97.16 to 97.37
+     - 79.92 to 80.23
+     - 121.90 to 121.95
      - extracted core
    * - supply_window_max_mismatch, 10 samples (kHz)
      - at most 125
      - 
      - 
-     - 122.62 to 124.72
+     - 121.34 to 122.64
      - extracted core
    * - wake_stray_pulses, wake_ready_fall, wake_ready_drops
      - 0
@@ -408,18 +408,18 @@ The project holds further rows of its own:
      - at most 10
      - 0.54
      - 0.97
-     - 0.91
+     - 0.90
      - schematic
    * - ref_headroom, smallest Vds - Vdsat (V)
      - at least 0
      - 0.171
-     - 0.169
+     - 0.168
      - 0.061
      - schematic
    * - ref_headroom_cold (V)
      - at least 0.15
      - 
-     - 0.169
+     - 0.168
      - 
      - schematic
    * - ref_ok_early, ref_ok on a supply ramp before current flows (V)
@@ -432,32 +432,46 @@ The project holds further rows of its own:
      - -15 to 15
      - 0.48
      - 3.50
-     - -3.12
+     - -2.97
      - schematic
    * - model_trim_match, model at its own trimmed code (%)
      - at most 2
-     - 0.004
-     - 0.018
-     - 0.122
+     - 0.022
+     - 0.060
+     - 0.138
      - model and extracted core
    * - ladder_step_min and ladder_step_max, each step over the mean step,
        10 samples
      - 0.5 to 1.5
-     - 0.878 to 1.253
-     - 0.871 to 1.249
-     - 0.900 to 1.274
+     - 0.880 to 1.247
+     - 0.874 to 1.243
+     - 0.902 to 1.267
      - schematic
    * - trim_error, trimmed at 27 C, 1.8 V (%)
      - at most 0.5
-     - 0.098 (code 154)
-     - 0.046 (code 230)
-     - 0.038 (code 37)
+     - 0.148 (code 150)
+     - 0.110 (code 221)
+     - 0.056 (code 40)
      - extracted core
    * - trim_supply, trimmed, 1.62 to 1.98 V at 27 C (%)
      - at most 1
-     - 0.251
-     - 0.107
-     - 0.444
+     - 0.218
+     - 0.295
+     - 0.085
+     - extracted core
+   * - trim_temp, tracked code at -40, 27 and 85 C, the corner's supply
+       (%, worst of the three against 100 kHz)
+     - at most 1
+     - 0.184 (codes 141 to 159)
+     - 0.295 (codes 215 to 229)
+     - 0.210 (codes 30 to 52)
+     - extracted core
+   * - trim_temp_untracked, the 27 C code alone, printed as a stretch row
+       (%)
+     - at most 1
+     - 2.42, missed
+     - 2.72, missed
+     - 2.65, missed
      - extracted core
    * - codestep_ref_ok, falls of ref_ok when the code steps
      - 0
@@ -467,21 +481,39 @@ The project holds further rows of its own:
      - extracted core
    * - codestep_min_phase, shortest phase over the new period (%)
      - at least 40
-     - 39.44, missed
-     - 40.59
-     - 38.42, missed
+     - 39.45, missed
+     - 40.51
+     - 38.36, missed
+     - extracted core
+   * - codestep_clocked_ref_ok, falls of ref_ok when the code is written
+       just after a rising edge of osc
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - codestep_clocked_min_phase, shortest phase over the new period from
+       the one that holds that write (%)
+     - at least 40
+     - 46.45
+     - 47.94
+     - 44.97
      - extracted core
 
 The two codestep_min_phase misses stand in ``signoff/pending``: a mid-phase
-step from the default code to all zeros leaves the phase that it lands in
-near the old half period, because the charge current follows R only as the
-mirror's gate node settles (see Trim). The trim rows run at the process
-and passives of each corner, at 27 C and 1.8 V.
+step from the default code to all zeros lengthens the period 1.35 times,
+and the phase that it lands in has run part of its ramp at the old slope,
+with the mirror's lag on top (see Trim). The controller writes on the
+rising edge of clk, which the codestep_clocked rows hold. The trim rows
+trim at 27 C and 1.8 V at the process and passives of each corner;
+trim_temp then runs the tracked code at -40 and 85 C at the corner's own
+supply. trim_temp_untracked is the same run with the 27 C code alone, a
+stretch row that prints the error that tracking removes.
 
 kadro_core has its own configuration, ``signoff/kadro_core.toml``, which
 holds zero DRC errors in KLayout and Magic, an LVS match of 377 devices
-and the core's own frequency row (96.92, 79.31 and
-122.28 kHz).
+and the core's own frequency row (97.30, 79.92 and
+121.95 kHz), in the same CI run.
 
 Trim
 ----
@@ -500,7 +532,7 @@ steps of 2.643 kohm, 0.38% of R at code 255, and is
 1000.3 kohm at the default code. That is 1.41 to 0.71 of the R that gives
 100 kHz at tt, so the temperature-tracked code keeps room at both ends.
 Over ten mismatch samples at each locked corner every step lies within
-@LADDER_STEPS@ of the mean step, against 0.5 to 1.5. The steps are largest
+0.874 to 1.267 of the mean step, against 0.5 to 1.5. The steps are largest
 at the major carries, where the closed switches change most.
 
 .. list-table::
@@ -812,15 +844,17 @@ most 25% in one write. A write on the rising edge of clk lands at the start
 of a high phase, and the phase that holds it runs almost wholly at the new
 current. The code-step bench writes from the default code to all zeros and
 to all ones through a kit flop clocked by osc, a few nanoseconds after its
-rising edge. @CLOCKED_FIGURES@ ref_ok stays high. In the wake bench the
+rising edge. Every phase from the one that holds the write onward stays
+at 46.45% (tt), 47.94% (ss_cold) and 44.97% (ff_hot) of the new period or
+more, and ref_ok stays high (CI). In the wake bench the
 trim register on clk writes all zeros on the second rising edge of clk
-after ready, and every clk phase stays at @WAKE_WRITE@ of its own settled
-period.
+after ready, and every clk phase stays at 46.61% (tt), 47.94% (ss_cold) and 44.92%
+(ff_hot) or more of its own settled period (CI).
 
 Written at any other moment, the phase that holds the write has run part
 of its ramp at the old slope. From the default code to all zeros the
 period lengthens about 1.35 times, and a write in mid-phase leaves that
-phase at @MIDPHASE@ of the new period (code-step bench), and one at 90% of a
+phase at 39.45% (tt), 40.51% (ss_cold) and 38.36% (ff_hot) of the new period (code-step bench), and one at 90% of a
 high phase 36.56 to 36.87% (``make codestep-late``, ``runs/codestep_late.rst``). An
 ideal current source would still leave about 38% for the late write, so no
 mirror keeps 40% for every moment of such a write. The row
@@ -832,9 +866,15 @@ Default code
 The untrimmed default code is not the code for 100 kHz at tt. Untrimmed,
 two rows close the window: freq_mismatch holds tt at 95 kHz or more under
 mismatch, and supply_window_max holds ff, 85 C with low passives at
-125 kHz or less, where the frequency stands @RATIO@ times tt. The default
-code, 139, puts tt at @TT_DEFAULT@ and ff, 85 C at 1.62 V at @FF_DEFAULT@.
-@DEFAULT_PARAGRAPH@ A trimmed part runs at 100 kHz.
+125 kHz or less, where the frequency stands 1.253 times tt. The default
+code, 139, puts tt at 97.30 kHz and ff, 85 C at 1.62 V at 121.95 kHz (CI).
+Over ten mismatch samples in CI, tt runs 96.77 to 98.03 kHz
+(freq_mismatch) and ff, 85 C at 1.62 V 121.34 to 122.64 kHz
+(supply_window_max_mismatch). With the part-to-part sigma of ``make
+mismatch`` (0.59% at tt, 0.55% at ff_hot), 139 leaves tt 4.0 sigma above
+95 kHz (3.7 sigma from the thirty samples' mean, 97.13 kHz) and ff, 85 C
+at 1.62 V 4.6 sigma under 125 kHz, taking ff_hot's sigma at 1.8 V for
+1.62 V. A trimmed part runs at 100 kHz.
 
 Wake-up and power-down
 ----------------------
@@ -850,7 +890,7 @@ With rst_n high and pd falling, osc_en rises at once. The reference starts
 and ref_ok rises within about 0.2 us, C1 ramps from zero, and osc rises at
 the end of a full first half period. ready rises on the falling edge of osc
 after the fourth rising edge, and clk follows osc from the next rising
-edge. From pd low to ready takes 43.53 us at tt and at most 58.4 us over
+edge. From pd low to ready takes 43.32 us at tt and at most 57.9 us over
 the enumeration (sf, 1.8 V, 85 C with res and cap high).
 
 When pd rises, the next falling edge of osc samples it. ready falls there,
@@ -966,7 +1006,7 @@ Stretch rows
      - Netlist
    * - freq_temp, drift from 27 C over -40 to 85 C at tt (%)
      - at most 3
-     - 2.34
+     - 2.57
      - extracted core
    * - jitter, period jitter, an estimate from .noise (% rms)
      - at most 0.1
@@ -1064,29 +1104,29 @@ Model
         - ss_cold
         - ff_hot
       * - model frequency at code 139 (kHz)
-        - 96.96
-        - 79.33
-        - 122.36
+        - 97.35
+        - 79.94
+        - 122.07
       * - transistor frequency at code 139 (kHz)
-        - 96.92
-        - 79.31
-        - 122.33
+        - 97.30
+        - 79.92
+        - 121.95
       * - code the model trims to
-        - 154
-        - 224
-        - 52
+        - 149
+        - 215
+        - 54
       * - model at that code (kHz)
-        - 99.91
-        - 100.08
         - 99.90
+        - 99.85
+        - 100.07
       * - transistors at that code (kHz)
-        - 99.90
-        - 100.10
-        - 100.02
+        - 99.88
+        - 99.91
+        - 100.21
       * - charge current at code 139 (uA)
-        - 0.6393
-        - 0.6488
-        - 0.6564
+        - 0.6462
+        - 0.6553
+        - 0.6640
       * - CRAMP (pF)
         - 4.822
         - 5.405

@@ -469,12 +469,12 @@ record of ``make supply-term``, whose transients step at 2 ns (row 45).
        pending list with the step's own size and the mirror's lag as its
        cause. The wake bench writes all zeros on the second rising edge
        of clk after ready and shuts down three whole cycles later.
-     - codestep at every corner: the clocked write leaves 46.53% (tt),
-       47.89% (ss_cold) and 44.73% (ff_hot), with ref_ok high. wake with
-       the write: wake_min_phase 46.47% (tt), 47.89% (ss_cold) and 44.71%
-       (ff_hot). ``make codestep-late`` and its record: a write at 90% of a
-       high phase leaves 36.84% (tt), 36.72% (ss_cold) and 37.04%
-       (ff_hot).
+     - codestep at every corner, CI of 2026-12-26 at the default code
+       139: the clocked write leaves 46.45% (tt), 47.94% (ss_cold) and
+       44.97% (ff_hot), with ref_ok high. wake with the write:
+       wake_min_phase 46.61% (tt), 47.94% (ss_cold) and 44.92% (ff_hot).
+       ``make codestep-late`` and its record: a write at 90% of a high
+       phase leaves 36.78% (tt), 36.56% (ss_cold) and 36.87% (ff_hot).
    * - 42
      - The write rule's measure. Measured against the new period, even a
        write on the rising edge of clk leaves the pulse before it at 36.8%.
@@ -501,28 +501,29 @@ record of ``make supply-term``, whose transients step at 2 ns (row 45).
        "Start step that shrank with VDD"). Made first, they let the two
        capacitors share charge for one delay stage, which quickens with
        VDD. td is left as it is, since at ff_hot it now offsets Iref.
-     - supply on the extracted core: freq_supply 0.002% at ff_hot, 0.20% at
-       tt and 0.38% at ss_cold, against 0.95, 0.41 and 0.24% before, and
-       0.03% at ff_hot on the schematic. ``make supply-term``: -0.04, -0.21
-       and -0.39%, the start step under 0.03% at every corner. osc: 96.37,
-       79.20 and 120.82 kHz, so ff_hot at 1.62 V runs 1.254 times tt
-       against 1.274. freq_mismatch 95.72 to 97.26 kHz and
-       supply_window_max_mismatch 120.21 to 121.68 kHz over ten samples.
-       kadro_core: DRC and LVS clean.
+     - supply on the extracted core, CI of 2026-12-26 at the default code
+       139: freq_supply 0.04% at ff_hot, 0.21% at tt and 0.39% at ss_cold,
+       against 0.95, 0.41 and 0.24% before, and 0.03% at ff_hot on the
+       schematic. ``make supply-term``: -0.04, -0.21 and -0.39%, the start
+       step under 0.03% at every corner. osc: 97.30, 79.92 and 121.95 kHz,
+       so ff_hot at 1.62 V runs 1.253 times tt against 1.274.
+       freq_mismatch 96.77 to 98.03 kHz and supply_window_max_mismatch
+       121.34 to 122.64 kHz over ten samples. kadro_core: DRC and LVS
+       clean.
    * - 44
      - With the start step gone, Iref sets the change at tt and ss_cold. It
        rises 0.22 to 0.26% from 1.62 to 1.98 V, since P2 is not cascoded
        and N1's current rises 2.4% (startup at tt, 1.62 and 1.98 V), while
        the cascoded detector bias rises 0.3%. The step had offset it, so the
        change at ss_cold grows from 0.24 to 0.38%. The step also grew with
-       temperature, so the drift at tt grows from 2.34 to 2.58%.
+       temperature, so the drift at tt grows from 2.34 to 2.57%.
      - low
      - None. A cascode on P2 would need about 0.15 V more than P2's 0.24 V
        at ss_cold, by the margins of P1 and P2 that startup prints, and was
        not tried. Both figures stay inside the 1% target of the supply
        change and the 3% of the drift.
-     - supply at ss_cold (0.38%) and temp at tt (2.58%: +2.06% at -40 C,
-       -2.58% at 85 C).
+     - supply at ss_cold (0.39%) and temp at tt (2.57%: +2.06% at -40 C,
+       -2.57% at 85 C), CI of 2026-12-26.
    * - 45
      - The benches' 20 ns longest step lets the latch flip in one step with
        its trip input still low. In the first supply-term ramp runs at

@@ -65,8 +65,8 @@ its pins, its electrical characteristics at the locked corners and over a
 ## Results
 
 From `signoff run` on `signoff/kadro.toml` and `signoff/kadro_core.toml` as
-`.ci/run` ran them on a clean clone on 2026-12-25, at the default trim code
-142. kadro_core is simulated extracted from its layout (capacitance only) and
+`.ci/run` ran them on a clean clone on 2026-12-26, at the default trim code
+139. kadro_core is simulated extracted from its layout (capacitance only) and
 the mirror and kit cells from their schematics, which is what "extracted core"
 means below. signoff words such a row "met on the schematic", because the
 mirror is not drawn. The startup, loop, jitter and ladder benches run kadro_ref
@@ -74,67 +74,74 @@ and kadro_res alone, from their schematics. The wake rows run the qualifier's
 RTL through Verilator in ngspice's d_cosim. The model, logic and flow rows are
 described in the datasheet. The verdict is SIGNOFF OPEN for `kadro`, whose
 one failing row, codestep_min_phase, stands in `signoff/pending`, and SIGNOFF
-PASS for `kadro_core`, with every planted fault caught.
+PASS for `kadro_core`; all seven planted faults were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | signoff's status |
 |---|---|---|---|---|---|---|
-| freq_typ (kHz) | 95 to 105 | 96.92 |  |  | extracted core | met on the schematic |
-| freq_corners (kHz) | 75 to 125 | 96.92 | 79.31 | 122.32 | extracted core | met on the schematic |
-| freq_mismatch (kHz), own row, 10 samples | 95 to 105 | 96.24 to 97.86 |  |  | extracted core | met on the schematic |
-| freq_supply (%) | at most 3 | 0.41 | 0.24 | 0.95 | extracted core | met on the schematic |
-| supply_window_min, supply_window_max (kHz), own rows, 1.62 and 1.98 V | 75 to 125 | 96.77 to 97.17 | 79.31 to 79.51 | 122.33 to 123.50 | extracted core | met on the schematic |
-| supply_window_max_mismatch (kHz), own row, 10 samples | at most 125 |  |  | 122.62 to 124.72 | extracted core | met on the schematic |
-| duty (%), 10 mismatch samples | 40 to 60 | 49.82 to 50.15 | 49.91 to 50.17 | 49.81 to 50.15 | extracted core | met on the schematic |
-| idd_run (uA) | at most 5 | 2.46 |  |  | extracted core | met on the schematic |
+| freq_typ (kHz) | 95 to 105 | 97.30 |  |  | extracted core | met on the schematic |
+| freq_corners (kHz) | 75 to 125 | 97.30 | 79.92 | 121.95 | extracted core | met on the schematic |
+| freq_mismatch (kHz), own row, 10 samples | 95 to 105 | 96.77 to 98.03 |  |  | extracted core | met on the schematic |
+| freq_supply (%) | at most 3 | 0.21 | 0.39 | 0.04 | extracted core | met on the schematic |
+| supply_window_min, supply_window_max (kHz), own rows, 1.62 and 1.98 V | 75 to 125 | 97.16 to 97.37 | 79.92 to 80.23 | 121.90 to 121.95 | extracted core | met on the schematic |
+| supply_window_max_mismatch (kHz), own row, 10 samples | at most 125 |  |  | 121.34 to 122.64 | extracted core | met on the schematic |
+| duty (%), 10 mismatch samples | 40 to 60 | 49.85 to 50.31 | 49.86 to 50.28 | 49.85 to 50.33 | extracted core | met on the schematic |
+| idd_run (uA) | at most 5 | 2.49 |  |  | extracted core | met on the schematic |
 | idd_pd (nA) | at most 100 |  |  | 23.3 | extracted core | met on the schematic |
-| wake_ready (us) | at most 80 | 43.53 | 53.17 | 33.97 | extracted core | met on the schematic |
+| wake_ready (us) | at most 80 | 43.32 | 52.75 | 33.96 | extracted core | met on the schematic |
 | wake_early_pulses | 0 | 0 | 0 | 0 | extracted core | met on the schematic |
-| wake_min_phase (%) | at least 40 | 49.93 | 49.98 | 49.89 | extracted core | met on the schematic |
+| wake_min_phase (%), with a code written on clk's edge after ready | at least 40 | 46.61 | 47.94 | 44.92 | extracted core | met on the schematic |
 | wake_stray_pulses, wake_ready_fall, wake_ready_drops, own rows | 0 | 0 | 0 | 0 | extracted core | met on the schematic |
-| ref_start (us) | at most 10 | 1.79 | 2.57 | 0.91 | schematic | met on the schematic |
-| ref_start_stuck (us), own row | at most 10 | 0.54 | 0.97 | 0.91 | schematic | met on the schematic |
-| ref_headroom (V), own row | at least 0 | 0.171 | 0.169 | 0.061 | schematic | met on the schematic |
-| ref_headroom_cold (V), own row | at least 0.15 |  | 0.169 |  | schematic | met on the schematic |
+| ref_start (us) | at most 10 | 1.77 | 2.51 | 0.90 | schematic | met on the schematic |
+| ref_start_stuck (us), own row | at most 10 | 0.54 | 0.97 | 0.90 | schematic | met on the schematic |
+| ref_headroom (V), own row | at least 0 | 0.171 | 0.168 | 0.061 | schematic | met on the schematic |
+| ref_headroom_cold (V), own row | at least 0.15 |  | 0.168 |  | schematic | met on the schematic |
 | ref_ok_early (V), own row | at most 0.4 | 0.130 | 0.239 | 0.049 | schematic | met on the schematic |
-| ref_loop (deg) | at least 45 | 82.5 | 83.0 | 81.8 | schematic | met on the schematic |
-| freq_temp (%), stretch | at most 3 | 2.34 |  |  | extracted core | met on the schematic |
+| ref_loop (deg) | at least 45 | 82.5 | 83.1 | 81.8 | schematic | met on the schematic |
+| freq_temp (%), stretch | at most 3 | 2.57 |  |  | extracted core | met on the schematic |
 | jitter (%), stretch, estimate from .noise | at most 0.1 | 0.046 |  |  | schematic | met on the schematic |
-| model_match (%) | at most 2 | 0.041 | 0.026 | 0.024 | model and extracted core | met on the schematic |
-| model_trim_match (%), own row, at the model's trimmed code | at most 2 | 0.004 | 0.018 | 0.122 | model and extracted core | met on the schematic |
-| vtrip_match (mV), own row | -15 to 15 | 0.48 | 3.50 | -3.12 | schematic | met on the schematic |
-| ladder_step_min, ladder_step_max, own rows, 10 samples | 0.5 to 1.5 | 0.878 to 1.253 | 0.871 to 1.249 | 0.900 to 1.274 | schematic | met on the schematic |
-| trim_error (%), own row, 27 C, 1.8 V (code) | at most 0.5 | 0.098 (code 154) | 0.046 (code 230) | 0.038 (code 37) | extracted core | met on the schematic |
-| trim_supply (%), own row, 1.62 to 1.98 V at 27 C | at most 1 | 0.251 | 0.107 | 0.444 | extracted core | met on the schematic |
-| codestep_ref_ok, own row | 0 | 0 | 0 | 0 | extracted core | met on the schematic |
-| codestep_min_phase (%), own row | at least 40 | 39.44 | 40.59 | 38.42 | extracted core | missed on the schematic, in `signoff/pending` |
+| model_match (%) | at most 2 | 0.051 | 0.032 | 0.096 | model and extracted core | met on the schematic |
+| model_trim_match (%), own row, at the model's trimmed code | at most 2 | 0.022 | 0.060 | 0.138 | model and extracted core | met on the schematic |
+| vtrip_match (mV), own row | -15 to 15 | 0.48 | 3.50 | -2.97 | schematic | met on the schematic |
+| ladder_step_min, ladder_step_max, own rows, 10 samples | 0.5 to 1.5 | 0.880 to 1.247 | 0.874 to 1.243 | 0.902 to 1.267 | schematic | met on the schematic |
+| trim_error (%), own row, 27 C, 1.8 V (code) | at most 0.5 | 0.148 (code 150) | 0.110 (code 221) | 0.056 (code 40) | extracted core | met on the schematic |
+| trim_supply (%), own row, 1.62 to 1.98 V at 27 C | at most 1 | 0.218 | 0.295 | 0.085 | extracted core | met on the schematic |
+| trim_temp (%), own row, tracked code at -40, 27 and 85 C (codes) | at most 1 | 0.184 (141 to 159) | 0.295 (215 to 229) | 0.210 (30 to 52) | extracted core | met on the schematic |
+| trim_temp_untracked (%), own stretch row, the 27 C code alone | at most 1 | 2.42 | 2.72 | 2.65 | extracted core | missed on the schematic (stretch, printed) |
+| codestep_ref_ok, codestep_clocked_ref_ok, own rows | 0 | 0 | 0 | 0 | extracted core | met on the schematic |
+| codestep_clocked_min_phase (%), own row, written just after a rising edge of osc | at least 40 | 46.45 | 47.94 | 44.97 | extracted core | met on the schematic |
+| codestep_min_phase (%), own row, written in mid-phase | at least 40 | 39.45 | 40.51 | 38.36 | extracted core | missed on the schematic, in `signoff/pending` |
 | logic_bench, failed checks | 0 | 0 |  |  | RTL and model | met on the schematic |
 | logic_reset, unknown outputs | 0 | 0 |  |  | RTL | met on the schematic |
 | flow_violations | 0 | 0 |  |  | kadro_qual layout | met |
 | flow_setup (ns), slow and fast Liberty, 5% derate | at least 0 | 1497.17 |  |  | kadro_qual layout | met |
 | flow_hold (ns), slow and fast Liberty, 5% derate | at least 0 | 0.234 |  |  | kadro_qual layout | met |
-| kadro_core: DRC, LVS | zero errors, match |  |  |  | layout | pass |
-| kadro_core: core_freq (kHz), own row | 75 to 125 | 96.92 | 79.31 | 122.28 | extracted core | met |
+| kadro_core: DRC, LVS | zero errors, match |  |  |  | layout | pass, 377 devices and 19 ports |
+| kadro_core: core_freq (kHz), own row | 75 to 125 | 97.30 | 79.92 | 121.95 | extracted core | met |
 
 The corners are those of the specification: tt is 1.8 V and 27 C; ss_cold is
 the slow process at 1.62 V and -40 C with high resistors and capacitors; ff_hot
 is the fast process at 1.98 V and 85 C with low resistors and capacitors. The
 supply bench runs 1.62 and 1.98 V at the process and temperature of each
 corner, and the temp bench runs -40, 27 and 85 C at tt. The trim bench trims
-at 27 C and 1.8 V at the process and passives of each corner. That CI run took
-17 min 0 s of wall time on 8 cores, tests, the layout and cosimulation builds and
-the stock flow included.
+at 27 C and 1.8 V at the process and passives of each corner, then writes the
+temperature-tracked code and runs it at -40 and 85 C at the corner's own
+supply. That CI run took 21 min 25 s of wall time on 8 cores, tests, the
+layout and cosimulation builds, the stock flow and the planted faults
+included.
 
-The default code, 142, is the reset value of the controller's trim register.
+The default code, 139, is the reset value of the controller's trim register.
 It is not the code for 100 kHz at tt: untrimmed, freq_mismatch holds tt at
 95 kHz and supply_window_max holds ff, 85 C with low passives at 125 kHz at
-1.62 V, where it runs 1.274 times tt. With the part-to-part sigma of
-`make mismatch` (0.59% at tt, 0.53% at ff_hot) no code meets both ends at three
-sigma, and 142 leaves tt 3.4 sigma above 95 kHz and that point 2.3 sigma under
-125 kHz. A code stepped
-from 142 to all zeros in the middle of a phase leaves that phase at 38.4 to
-40.6% of the new period against 40%, because the charge current follows R only
-as the mirror's gate node settles. That row stays in `signoff/pending` after
-three recorded attempts ([doc/failures.rst](doc/failures.rst)).
+1.62 V, where it runs 1.253 times tt. With the part-to-part sigma of
+`make mismatch` (0.59% at tt, 0.55% at ff_hot, thirty samples), 139 leaves tt
+4.0 sigma above 95 kHz and that point 4.6 sigma under 125 kHz. The controller
+writes the code on the rising edge of clk, which codestep_clocked_min_phase
+holds. A code stepped from 139 to all zeros in the middle of a phase leaves
+that phase at 38.4 to 40.5% of the new period against 40%: the write
+lengthens the period 1.35 times, the phase has run part of its ramp at the
+old slope, and the charge current follows R only as the mirror's gate node
+settles. That row stays in `signoff/pending` after three recorded attempts
+([doc/failures.rst](doc/failures.rst)).
 
 Runs too long for CI are make targets whose results, misses included, are
 recorded in `doc/runs/`. `make tracking` runs the oscillator at codes 0, 139
@@ -148,7 +155,7 @@ both ends of the range. At 27 C and 1.8 V every corner trims to 100 kHz within
 0.18% (0.21% over the samples) and within 0.30% from 1.62 to 1.98 V. With the
 tracked code every corner stays within -0.39 to +0.54% over the whole range,
 and within 0.55% with the reading 3 C off and over the samples; the 27 C code
-alone leaves up to -2.84%. The codes reached run from 13 to 245
+alone leaves up to -2.84%. The codes reached run from 13 to 245, samples included
 ([doc/runs/trim.rst](doc/runs/trim.rst),
 [doc/runs/trim_temperature.rst](doc/runs/trim_temperature.rst)).
 `make enumeration` runs osc and wake at 135 points (five processes, -40, 27 and
