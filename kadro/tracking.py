@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kadro.errors import MeasureError
-from kadro.trim import TOP
+from kadro.trim import FRACTION_BITS, TOP
 
 CONSTANTS = Path(__file__).with_name("tracking.toml")
 KEYS = {"reference_temp", "lowest_temp", "highest_temp", "fraction_bits", "scale_bits", "n0_quarters", "term"}
@@ -63,7 +63,7 @@ class Tracking:
         return min(max(code, 0), TOP)
 
 
-def quarters_of(code, fraction_bits=2):
+def quarters_of(code, fraction_bits=FRACTION_BITS):
     """A whole code as code27 with its fractional bits."""
     return int(code) << fraction_bits
 

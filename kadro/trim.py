@@ -91,10 +91,10 @@ def production_trim(measure, resistance, default, target, batches=4):
             pair = (max(below), min(above))
         else:
             side = sorted(below or above, key=lambda code: abs(math.log(frequencies[code] / target)))
-            pair = tuple(side[:2]) if len(side) > 1 else (side[0], side[0] + (1 if below else -1))
             if len(side) == 1:
-                run([min(max(pair[1], 0), TOP)])
+                run([min(max(side[0] + (1 if below else -1), 0), TOP)])
                 continue
+            pair = tuple(side[:2])
         first, second = pair
         slope = math.log(frequencies[second] / frequencies[first]) / math.log(resistance[second] / resistance[first])
         wanted = resistance[first] * (target / frequencies[first]) ** (1 / slope)

@@ -19,11 +19,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kadro import tracking
 from kadro.errors import MeasureError
-from kadro.trim import TOP
+from kadro.trim import FRACTION_BITS, TOP
 from record import table
 
 REFERENCE = 27
-FRACTION_BITS = 2
 SCALE_BITS = 40
 
 # powers of t = T - 27 and of the code in d(T, code); every term carries t, so d(27, code) = 0

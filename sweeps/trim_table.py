@@ -10,10 +10,12 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kadro import tracking
 from kadro.errors import MeasureError
 from kadro.trim import read_trim_runs
+from record import table
 
 TARGET = 100e3
 TEMPERATURES = (-40, 27, 85)
@@ -55,12 +57,8 @@ def table_text(config, run, command):
              "", f"Made by ``{command}`` on {datetime.date.today().isoformat()}, from the runs of the trim bench at "
              "each process and passive corner, kadro_core extracted from its layout and every other cell from its "
              "schematic. Each entry is the worst error against 100 kHz over 1.62, 1.8 and 1.98 V at that "
-             "temperature, with the temperature-tracked code and with the 27 C code alone.", "",
-             ".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + body:
-        lines.append("   * - " + row[0])
-        lines += [f"     - {value}" for value in row[1:]]
-    return "\n".join(lines) + "\n"
+             "temperature, with the temperature-tracked code and with the 27 C code alone.", ""]
+    return "\n".join(lines + table(header, body)) + "\n"
 
 
 def main():
