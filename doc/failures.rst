@@ -336,3 +336,12 @@ Latch flipped by a long time step
    within 0.05%. The frequency decks run at ``reltol=3e-5`` instead (see
    "Oscillator periods 0.23% short at the default tolerance"), which costs a
    third where 2 ns costs four times.
+
+Planted ladder fault that no longer applied
+   The planted fault that swaps the switches of trim bits 6 and 7 was
+   written against units of 1.41/9.9. Once the ladder was rebuilt with
+   1.41/10.27 units for the tracked code's range, its hunks no longer
+   matched, and sign-off's fault check failed on the patch instead of on
+   ladder_step_max. The patch is made again against the rebuilt ladder,
+   and ``tests/test_fault_patches.py`` dry-runs every planted patch named
+   in ``signoff/`` against the tree, so a drifted one fails ``make test``.
