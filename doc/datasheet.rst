@@ -9,9 +9,10 @@ controller sees is a whole one. An eight-bit resistor trim is set once at
 27 C and 1.8 V and stored with two fractional bits, and the controller
 moves it with temperature by one formula (see Trim). Trimmed so, the
 frequency stays at 100 kHz within 0.54% from -40 to 85 C and 1.62 to
-1.98 V at every process and passive corner that was run, and within 0.55%
-with the temperature read 3 C off or under mismatch at the two ends of the
-trim range. Untrimmed, at its default code, the macro holds 75 to 125 kHz
+1.98 V at every process and passive corner that was run; the ten mismatch
+samples run at each end of the trim range stayed within 0.55% with the
+temperature read 3 C off, and mismatch takes other parts beyond that
+figure. Untrimmed, at its default code, the macro holds 75 to 125 kHz
 at the locked corners, but not at every combination of process, passives,
 supply and temperature (see Beyond the locked corners). The power-down
 current is 23.3 nA at the fast corner, 1.98 V, 85 C, and at most
@@ -690,7 +691,7 @@ passives).
      - -0.44%
      - ff with res and cap high, sample 5
    * - the same, temperature read 3 C low or high
-     - +0.54%, and -0.55% over the samples
+     - +0.54%, and -0.55% over the ten samples
      - sf with nominal passives; fs with res and cap low, sample 5
    * - -40 to 85 C, 1.62 to 1.98 V, 27 C code alone
      - -2.84%
@@ -832,8 +833,8 @@ leaves 0.295% against the runs it was fitted on (``runs/tracking_fit.rst``),
 and a reading 3 C off adds at most 0.27% to a part's worst point (ff with
 nominal passives, -0.20% to -0.47%), since 3 C moves the code by about one
 step. These terms do not fall on the same point, and the worst point of
-all stays at 0.55%. The codes that
-the tracked code reaches run from 13 to 244, and code27 from 23.5 to 236.5,
+the runs made is 0.55%, and a part under mismatch can go beyond it. The
+codes that the tracked code reaches run from 13 to 244, and code27 from 23.5 to 236.5,
 inside the span over which the correction holds.
 
 Writing the code while the macro runs

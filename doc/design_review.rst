@@ -660,7 +660,7 @@ plan.
      - ``make trim``: the rounding of code27 leaves at most 0.21% at the
        trim point, the supply 0.30% at 27 C, the fit 0.295%, and a reading
        3 C off adds up to 0.27% to a part's worst point; the worst point of
-       all is 0.55%.
+       the runs made is 0.55%.
    * - 54
      - A temperature reading outside the range was not held: a reading of
        -32768 or 32767 gives code 255, and 64-bit arithmetic overflows for a
@@ -698,3 +698,9 @@ plan.
      - The datasheet gives one definition of d and the production trim as
        run.
      - The datasheet, section Trim.
+   * - 58
+     - Documents gave 0.55% as a bound under mismatch; it is the worst of
+       ten samples at each end.
+     - low
+     - Stated as the worst of the runs made.
+     - README; datasheet, Trimmed accuracy.

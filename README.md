@@ -10,8 +10,9 @@ wake-up qualifier that passes the clock only once it has settled. It runs from
 27 C and 1.8 V, stored with two fractional bits, and moved with temperature by
 the controller through one published formula. Trimmed so, it runs at 100 kHz
 within 0.54% over the whole range of temperature and supply at every process
-and passive corner run, and within 0.55% with the temperature read 3 C off or
-under mismatch at the two ends of the trim range (`make trim`, extracted core).
+and passive corner run; the ten mismatch samples run at each end of the trim
+range stayed within 0.55% with the temperature read 3 C off, and mismatch
+takes other parts beyond that figure (`make trim`, extracted core).
 The 27 C code alone leaves up to 2.84%.
 
 The oscillator is threshold-referenced. The reference forces the gate-source
@@ -154,8 +155,9 @@ again with the temperature read 3 C low and high, and ten mismatch samples at
 both ends of the range. At 27 C and 1.8 V every corner trims to 100 kHz within
 0.18% (0.21% over the samples) and within 0.30% from 1.62 to 1.98 V. With the
 tracked code every corner stays within -0.39 to +0.54% over the whole range,
-and within 0.55% with the reading 3 C off and over the samples; the 27 C code
-alone leaves up to -2.84%. The codes reached run from 13 to 245, samples included
+and within 0.55% with the reading 3 C off over the ten samples run at each end,
+which bound no part; the 27 C code alone leaves up to -2.84%. The codes reached
+run from 13 to 245, samples included
 ([doc/runs/trim.rst](doc/runs/trim.rst),
 [doc/runs/trim_temperature.rst](doc/runs/trim_temperature.rst)).
 `make enumeration` runs osc and wake at 135 points (five processes, -40, 27 and
